@@ -1,0 +1,94 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from clasp import measure, waves
+
+
+def loop(folder, arguments):
+    gain = waves.read(folder / "loop_gain.txt", 5)
+    frequency = gain[:, 0]
+    loop_gain = measure.loop_gain(waves.complex_column(gain, 1), waves.complex_column(gain, 3))
+    ugb = measure.unity_gain_frequency(frequency, loop_gain)
+    margin = measure.phase_margin(frequency, loop_gain)
+
+    pole = waves.read(folder / "loop_pole.txt", 5)
+    response = measure.ratio(waves.complex_column(pole, 1), waves.complex_column(pole, 3), "v(line)")
+    buffer_pole = measure.phase_fall_frequency(pole[:, 0], response, 45.0)
+
+    return {
+        "ugb_mhz": ugb / 1e6,
+        "pm_deg": margin,
+        "buffer_pole_mhz": buffer_pole / 1e6,
+        "buffer_ratio": buffer_pole / ugb,
+    }
+
+
+def step(folder, arguments):
+    data = waves.read(folder / "step.txt", 3)
+    time, source, line = data.T
+    return {
+        "settle_rise_ns": measure.worst_settling(time, source, line, 1) * 1e9,
+        "settle_fall_ns": measure.worst_settling(time, source, line, -1) * 1e9,
+    }
+
+
+def kick(folder, arguments):
+    data = waves.read(folder / "kick.txt", 3)
+    time, line, current = data.T
+    return {
+        "recover_sink_ns": measure.worst_recovery(time, line, current, 1) * 1e9,
+        "recover_source_ns": measure.worst_recovery(time, line, current, -1) * 1e9,
+    }
+
+
+def startup(folder, arguments):
+    data = waves.read(folder / "startup.txt", 2)
+    time, line = data.T
+    return {"ready_us": measure.ready_time(time, line, arguments.ramp_end) * 1e6}
+
+
+def macro(folder, arguments):
+    data = waves.read(folder / "macro.txt", 4)
+    time, line, thr, current = data.T
+    return {"hold_error_mv": measure.hold_error(time, line, thr, current, arguments.start) * 1e3}
+
+
+def parser():
+    result = argparse.ArgumentParser(prog="python3 -m clasp.post",
+                                     description="Print waveform figures from the files in $SIGNOFF_DIR.")
+    benches = result.add_subparsers(dest="bench", required=True)
+    benches.add_parser("loop").set_defaults(run=loop)
+    benches.add_parser("step").set_defaults(run=step)
+    benches.add_parser("kick").set_defaults(run=kick)
+    command = benches.add_parser("startup")
+    command.add_argument("--ramp-end", type=float, required=True, metavar="SECONDS")
+    command.set_defaults(run=startup)
+    command = benches.add_parser("macro")
+    command.add_argument("--from", dest="start", type=float, required=True, metavar="SECONDS")
+    command.set_defaults(run=macro)
+    return result
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"clasp.post {arguments.bench}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+
+    # collect every figure before printing any, to leave no partial set on a failure
+    try:
+        figures = arguments.run(Path(folder), arguments)
+    except (OSError, ValueError) as error:
+        print(f"clasp.post {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,218 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from clasp import post, waves
+from synthetic import (HIGH, LOW, THR, buffer_pole, frequencies, kick_run, macro_run, recovery, settling,
+                       startup_run, step_run, two_pole, two_pole_crossover, write_wrdata)
+
+ROOT = Path(__file__).resolve().parent.parent
+
+GAIN = (1000.0, 15e3, 60e6)
+POLE = (1.3e-3, 1e-12, 0.3e-12)
+STEP_TAUS = (12e-9, 25e-9)
+KICK_TAUS = {1: 30e-9, -1: 20e-9}
+
+
+def write_loop(folder):
+    frequency = frequencies(stop=1e10)
+    sense = 0.7 * np.exp(-1j * frequency / 1e9)
+    line = -two_pole(frequency, *GAIN) * sense
+    write_wrdata(folder / "loop_gain.txt", ["frequency", "v(line)", "v(line)", "v(sense)", "v(sense)"],
+                 [frequency, line.real, line.imag, sense.real, sense.imag])
+    line = np.full_like(frequency, 0.5)
+    fold = buffer_pole(frequency, *POLE) * line
+    write_wrdata(folder / "loop_pole.txt", ["frequency", "v(fold_a)", "v(fold_a)", "v(line)", "v(line)"],
+                 [frequency, fold.real, fold.imag, line, np.zeros_like(line)])
+
+
+def write_step(folder):
+    time, source, line = step_run(list(zip((0.2e-6, 0.7e-6), STEP_TAUS)), 1.2e-6, dt=0.25e-9)
+    write_wrdata(folder / "step.txt", ["time", "v(thr_source)", "v(line)"], [time, source, line])
+
+
+def write_kick(folder):
+    time, line, current = kick_run([(0.2e-6, 1, KICK_TAUS[1]), (0.7e-6, -1, KICK_TAUS[-1])], 1.2e-6)
+    write_wrdata(folder / "kick.txt", ["time", "v(line)", "i(vkick)"], [time, line, current])
+
+
+def write_startup(folder):
+    time, line = startup_run(0.5e-6, 0.2e-6, 14e-6, dt=4e-9)
+    write_wrdata(folder / "startup.txt", ["time", "v(line)"], [time, line])
+
+
+def write_macro(folder):
+    write_wrdata(folder / "macro.txt", ["time", "v(line)", "v(thr)", "i(vkick)"], macro_run())
+
+
+WRITERS = {"loop": write_loop, "step": write_step, "kick": write_kick,
+           "startup": write_startup, "macro": write_macro}
+OPTIONS = {"startup": ["--ramp-end", "10e-6"], "macro": ["--from", "1e-6"]}
+
+
+def run(folder, bench, *options):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, "-m", "clasp.post", bench, *options], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=60)
+
+
+def figures(text):
+    result = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        result[name] = float(value)
+    return result
+
+
+def expected(bench):
+    if bench == "loop":
+        ugb, margin = two_pole_crossover(*GAIN)
+        pole = POLE[0] / (2 * np.pi * (POLE[1] + POLE[2]))
+        return {"ugb_mhz": ugb / 1e6, "pm_deg": margin, "buffer_pole_mhz": pole / 1e6,
+                "buffer_ratio": pole / ugb}
+    if bench == "step":
+        return {"settle_rise_ns": settling(STEP_TAUS[0], HIGH) * 1e9,
+                "settle_fall_ns": settling(STEP_TAUS[1], LOW) * 1e9}
+    if bench == "kick":
+        return {"recover_sink_ns": recovery(KICK_TAUS[1]) * 1e9,
+                "recover_source_ns": recovery(KICK_TAUS[-1]) * 1e9}
+    if bench == "startup":
+        time, line = startup_run(0.5e-6, 0.2e-6, 14e-6, dt=4e-9)
+        start = np.interp(10.5e-6, time, line)
+        return {"ready_us": 0.5 + 0.2 * np.log((THR - start) / 1e-3)}
+    return {"hold_error_mv": 0.9}
+
+
+# end to end
+
+@pytest.mark.parametrize("bench", sorted(WRITERS))
+def test_command_line(tmp_path, bench):
+    WRITERS[bench](tmp_path)
+    result = run(tmp_path, bench, *OPTIONS.get(bench, []))
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    answer = expected(bench)
+    assert printed.keys() == answer.keys()
+    for name, value in answer.items():
+        assert printed[name] == pytest.approx(value, rel=0.01), name
+
+
+def test_command_line_failure(tmp_path):
+    write_step(tmp_path)
+    (tmp_path / "step.txt").write_text(" time v(thr_source) v(line)\n 0.0 nan 0.2\n 1e-9 0.2 0.2\n")
+    result = run(tmp_path, "step")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "step.txt" in result.stderr
+
+
+# broken inputs
+
+def check_fails(folder, bench, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert post.main([bench, *OPTIONS.get(bench, [])]) != 0
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert output.err.startswith(f"clasp.post {bench}: ")
+
+
+def rewrite(path, change):
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(change(lines)) + "\n")
+
+
+def replace_row(index, text):
+    return lambda lines: lines[:index] + [text] + lines[index + 1:]
+
+
+BROKEN = {
+    "empty": lambda lines: [],
+    "blank lines": lambda lines: ["", "  "],
+    "names only": lambda lines: lines[:1],
+    "one row": lambda lines: lines[:2],
+    "no names": lambda lines: lines[1:],
+    "text in a row": replace_row(5, " 1.0e-09 abc 0.2"),
+    "short row": replace_row(5, " 1.0e-09 0.2"),
+    "long row": replace_row(5, " 1.0e-09 0.2 0.2 0.2"),
+    "nan": replace_row(5, " 1.0e-09 0.2 -nan"),
+    "infinite": replace_row(5, " 1.0e-09 inf 0.2"),
+    "two columns": lambda lines: [" ".join(line.split()[:2]) for line in lines],
+    "time runs back": lambda lines: lines[:3] + lines[4:2:-1] + lines[5:],
+}
+
+
+@pytest.mark.parametrize("change", sorted(BROKEN))
+def test_broken_step_file(tmp_path, capsys, monkeypatch, change):
+    write_step(tmp_path)
+    rewrite(tmp_path / "step.txt", BROKEN[change])
+    check_fails(tmp_path, "step", capsys, monkeypatch)
+    with pytest.raises(ValueError):
+        waves.read(tmp_path / "step.txt", 3)
+
+
+@pytest.mark.parametrize("bench", sorted(WRITERS))
+def test_missing_file(tmp_path, capsys, monkeypatch, bench):
+    check_fails(tmp_path, bench, capsys, monkeypatch)
+
+
+def test_missing_pole_file_prints_no_loop_figure(tmp_path, capsys, monkeypatch):
+    write_loop(tmp_path)
+    (tmp_path / "loop_pole.txt").unlink()
+    check_fails(tmp_path, "loop", capsys, monkeypatch)
+
+
+def test_unset_folder(capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["step"]) != 0
+    assert capsys.readouterr().out == ""
+
+
+# measurements that find nothing
+
+def cut_loop_sweep(folder):
+    rewrite(folder / "loop_gain.txt", lambda lines: lines[:121])
+
+
+def cut_pole_sweep(folder):
+    rewrite(folder / "loop_pole.txt", lambda lines: lines[:140])
+
+
+def flatten_source(folder):
+    time, source, line = step_run([], 1.2e-6, dt=1e-9)
+    write_wrdata(folder / "step.txt", ["time", "v(thr_source)", "v(line)"], [time, source, line])
+
+
+def one_kick_sign(folder):
+    time, line, current = kick_run([(0.2e-6, 1, 30e-9), (0.7e-6, 1, 20e-9)], 1.2e-6)
+    write_wrdata(folder / "kick.txt", ["time", "v(line)", "i(vkick)"], [time, line, current])
+
+
+def short_startup(folder):
+    time, line = startup_run(0.5e-6, 0.2e-6, 11.5e-6, dt=4e-9)
+    write_wrdata(folder / "startup.txt", ["time", "v(line)"], [time, line])
+
+
+def late_macro(folder):
+    rewrite(folder / "macro.txt", lambda lines: lines[:900])
+
+
+NOTHING = {
+    "loop gain never crosses": ("loop", cut_loop_sweep),
+    "buffer phase never falls": ("loop", cut_pole_sweep),
+    "no step edges": ("step", flatten_source),
+    "one kick sign": ("kick", one_kick_sign),
+    "short start-up run": ("startup", short_startup),
+    "no macro sample after start": ("macro", late_macro),
+}
+
+
+@pytest.mark.parametrize("case", sorted(NOTHING))
+def test_nothing_found(tmp_path, capsys, monkeypatch, case):
+    bench, change = NOTHING[case]
+    WRITERS[bench](tmp_path)
+    change(tmp_path)
+    check_fails(tmp_path, bench, capsys, monkeypatch)
