@@ -1,0 +1,62 @@
+.subckt clasp_trim vdd vss itrim fold_a fold_b trim c0 c1 c2 c3 c4 c5
+
+* reference diode
+XMR itrim itrim vdd vdd sg13_lv_pmos w=0.4u l=12u m=64 ; 64 units, sets the unit at itrim/64
+
+* cascode bias
+* vcasc hangs from vdd through a long pmos diode, so the unit drains sit about 0.25 v below vdd at every corner.
+XMB bias_n itrim vdd vdd sg13_lv_pmos w=0.4u l=12u m=2 ; two units, well above leakage at 105 c
+XNB bias_n bias_n vss vss sg13_lv_nmos w=0.5u l=4u ; long, weak inversion mirror
+XNC vcasc bias_n vss vss sg13_lv_nmos w=0.5u l=4u ; same as its diode
+XMD vcasc vcasc vdd vdd sg13_lv_pmos w=0.3u l=30u ; vsg about 0.25 v above the cascode vsg
+
+* complements
+XPI0 c0_n c0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum, loads two gates
+XNI0 c0_n c0 vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum
+XPI1 c1_n c1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum, loads two gates
+XNI1 c1_n c1 vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum
+XPI2 c2_n c2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum, loads two gates
+XNI2 c2_n c2 vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum
+XPI3 c3_n c3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum, loads two gates
+XNI3 c3_n c3 vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum
+XPI4 c4_n c4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum, loads two gates
+XNI4 c4_n c4 vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum
+XPI5 c5_n c5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum, loads two gates
+XNI5 c5_n c5 vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum
+XPIT trim_n trim vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum, loads two gates
+XNIT trim_n trim vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum
+
+* unit groups
+XU0 d0 itrim vdd vdd sg13_lv_pmos w=0.4u l=12u m=1 ; unit, 4.8 um2 for matching
+XU1 d1 itrim vdd vdd sg13_lv_pmos w=0.4u l=12u m=2 ; two units
+XU2 d2 itrim vdd vdd sg13_lv_pmos w=0.4u l=12u m=4 ; four units
+XU3 d3 itrim vdd vdd sg13_lv_pmos w=0.4u l=12u m=8 ; eight units
+XU4 d4 itrim vdd vdd sg13_lv_pmos w=0.4u l=12u m=16 ; sixteen units
+XU5 d5 itrim vdd vdd sg13_lv_pmos w=0.4u l=12u m=32 ; thirty-two units
+XUT dt itrim vdd vdd sg13_lv_pmos w=0.4u l=12u m=1 ; trim-only unit
+
+* steering switches
+XSA0 sum_a c0_n d0 vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum, drop under 1 mv
+XSB0 sum_b c0 d0 vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum
+XSA1 sum_a c1_n d1 vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum
+XSB1 sum_b c1 d1 vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum
+XSA2 sum_a c2_n d2 vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum
+XSB2 sum_b c2 d2 vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum
+XSA3 sum_a c3_n d3 vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum
+XSB3 sum_b c3 d3 vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum
+XSA4 sum_a c4_n d4 vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum
+XSB4 sum_b c4 d4 vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum
+
+* group 32 goes to side a while c5 is low, because the code is two's complement
+XSA5 sum_a c5 d5 vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum, drop under 20 mv at 1.2 ua
+XSB5 sum_b c5_n d5 vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum, drop under 20 mv at 1.2 ua
+
+* the trim-only unit is dumped to vss rather than switched off, so its source stays in saturation
+XSTB sum_b trim_n dt vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum
+XSTD vss trim dt vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum
+
+* side cascodes
+XCA fold_a vcasc sum_a sum_a sg13_lv_pmos w=2u l=0.5u ; about 2 ff of drain on fold_a, own well for a low vsg
+XCB fold_b vcasc sum_b sum_b sg13_lv_pmos w=2u l=0.5u ; about 2 ff of drain on fold_b, own well for a low vsg
+
+.ends
