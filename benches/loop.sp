@@ -1,0 +1,46 @@
+clasp-buffer loop gain and buffer pole
+.include cells.inc
+.param vdd=1.2 vthr=0.275
+
+vsupply vdd 0 {vdd}
+vlow low 0 0
+
+* loop gain, series injection between line and sense
+ibias1 vdd ibias1 10u
+rbias1 ibias1 0 10meg
+vthr1 thr1_src 0 {vthr}
+rthr1 thr1_src thr1 1k
+x1 vdd 0 ibias1 thr1 sense1 line1 low low low low low low low low cmp1 clasp_buffer
+vinject sense1 line1 dc 0 ac 1
+cload1 line1 0 10p
+rload1 line1 0 10k
+
+* buffer pole: the blocks of clasp_buffer wired as there, with gp held at ac ground so that
+* v(fold_a)/v(line) = s*Cc/(gms + s*(Cc + Cfold)); the dc loop closes through a large rc
+ibias2 vdd ibias2 10u
+rbias2 ibias2 0 10meg
+vthr2 thr2_src 0 {vthr}
+rthr2 thr2_src thr2 1k
+xbias2 vdd 0 ibias2 vbn2 vcn2 vbp2 vcp2 irep2 itrim2 clasp_bias
+xfold2 vdd 0 inp2 inn2 gp2 fold_a2 fold_b2 vbn2 vcn2 vbp2 vcp2 clasp_fold
+xout2 vdd 0 gp2 gn2 line2 fold_a2 clasp_out
+xqfg2 vdd 0 gp2 gn2 irep2 clasp_qfg
+xtrim2 vdd 0 itrim2 fold_a2 fold_b2 low low low low low low low clasp_trim
+xmode2 vdd 0 thr2 sense2 line2 low low inp2 inn2 cmp2 clasp_mode
+cgp2 gp2 0 1
+rclose line2 sense2 1g
+cground sense2 0 1
+vdrive drive 0 dc 0 ac 1
+cdrive drive line2 1
+cload2 line2 0 10p
+rload2 line2 0 10k
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+ac dec 40 10 1g
+wrdata loop_gain.txt v(line1) v(sense1)
+wrdata loop_pole.txt v(fold_a2) v(line2)
+.endc
+.end

@@ -1,0 +1,121 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from clasp.measure import MeasureError
+from clasp.trim import ROOT, need
+
+MARGIN = 0.05
+
+
+def subcircuits(paths):
+    found = {}
+    inside = None
+    for path in paths:
+        text = Path(path).read_text(errors="replace").replace("\n+", " ")
+        for line in text.split("\n"):
+            words = re.sub(r";.*|\$ .*", "", line).split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                inside = found.setdefault(words[1].lower(), [])
+            elif words[0].lower() == ".ends":
+                inside = None
+            elif inside is not None and words[0][0].lower() in "xm":
+                plain = [word for word in words[1:] if "=" not in word]
+                inside.append((words[0].lower(), plain[-1].lower()))
+    return found
+
+
+def transistors(parts, cell, path):
+    for name, model in parts.get(cell, []):
+        if model in parts:
+            yield from transistors(parts, model, f"{path}.{name}")
+        elif re.fullmatch(r"sg13_lv_[np]mos", model):
+            element = name if name.startswith("x") else "x" + name
+            yield f"{path}.{element}", model
+
+
+def deck(threshold, devices):
+    lines = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    lines += [f".include {ROOT / 'spice' / name}.spice" for name in ("clasp_core", "clasp_buffer")]
+    lines += [
+        "vsupply vdd 0 {vdd}",
+        "vlow low 0 0",
+        "ibias vdd ibias 10u",
+        "rbias ibias 0 10meg",
+        f"vthr thr_src 0 {threshold}",
+        "rthr thr_src thr 1k",
+        "xdut vdd 0 ibias thr line line low low low low low low low low cmp clasp_buffer",
+        "cload line 0 10p",
+        "rload line 0 10k",
+        ".control",
+        "op",
+        "print v(xdut.xcore.gp) v(xdut.fold_a) v(vdd)",
+    ]
+    for number, (path, model) in enumerate(devices):
+        device = f"@n.{path}.n{model}"
+        lines.append(f"print {device}[vds] {device}[vdss] {device}[ids] {device}[gm] {device}[gds]")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(folder):
+    parts = subcircuits([os.environ["SIGNOFF_NETLIST"], ROOT / "spice" / "clasp_core.spice", ROOT / "spice" / "clasp_buffer.spice"])
+    devices = list(transistors(parts, "clasp_buffer", "xdut"))
+    if not devices:
+        raise MeasureError("no transistor found under clasp_buffer")
+    threshold = float(os.environ.get("SIGNOFF_VTHR", "0.275"))
+    path = folder / "oplist.sp"
+    path.write_text(deck(threshold, devices))
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / "oplist.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise MeasureError(f"ngspice failed; see {folder / 'oplist.log'}")
+    values = {}
+    for name, number in re.findall(r"(?m)^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", done.stdout):
+        values[name.lower()] = float(number)
+
+    rows, worst = [], math.inf
+    for path, model in devices:
+        device = f"@n.{path}.n{model}"
+        vds, vdss, ids, gm, gds = need(values, *(f"{device}[{part}]" for part in ("vds", "vdss", "ids", "gm", "gds")))
+        margin = abs(vds) - abs(vdss)
+        # switches and logic sit in triode by design, so only the analog devices count
+        if re.match(r"xdut\.(xbias|xcore|xtrim\.x(u|c|mr))", path):
+            worst = min(worst, margin)
+        rows.append((path[5:], model[7:], abs(vds), abs(vdss), margin, abs(ids), gm, gds))
+
+    gp, fold, vdd = need(values, "v(xdut.xcore.gp)", "v(xdut.fold_a)", "v(vdd)")
+    cascode = next(row for row in rows if row[0] == "xcore.xfold.xmcasc_a")
+    mirror = next(row for row in rows if row[0] == "xcore.xfold.xmmir_a")
+    mirror_cascode = next(row for row in rows if row[0] == "xcore.xfold.xmmc_a")
+    low = fold + cascode[3]
+    high = vdd - mirror[3] - mirror_cascode[3]
+
+    print(f"{'device':28} {'model':5} {'vds':>7} {'vdsat':>7} {'margin':>7} {'id_ua':>8} {'gm_us':>8}")
+    for name, model, vds, vdss, margin, ids, gm, gds in rows:
+        flag = "  < 50 mV" if margin < MARGIN else ""
+        print(f"{name:28} {model:5} {vds:7.3f} {vdss:7.3f} {margin:7.3f} {ids * 1e6:8.2f} {gm * 1e6:8.1f}{flag}")
+    print(f"gp_v = {gp:.4f}")
+    print(f"gp_window_low_v = {low:.4f}")
+    print(f"gp_window_high_v = {high:.4f}")
+    print(f"gp_position = {(gp - low) / (high - low):.3f}")
+    print(f"gms_us = {(cascode[6] + cascode[7]) * 1e6:.1f}")
+    print(f"worst_margin_v = {worst:.4f}")
+
+
+def main():
+    try:
+        run(Path(os.environ["SIGNOFF_DIR"]))
+    except (KeyError, MeasureError, OSError, StopIteration) as error:
+        print(f"clasp.oplist: {error!r}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

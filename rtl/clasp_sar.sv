@@ -1,0 +1,78 @@
+`timescale 1ns / 1ps
+
+module clasp_sar (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       cmp,
+    input  logic [5:0] fuse_code,
+    input  logic       fuse_valid,
+    output logic [5:0] code,
+    output logic       trim,
+    output logic       strobe,
+    output logic       done
+);
+
+  typedef enum logic [1:0] {
+    IDLE,
+    SETTLE,
+    COMPARE,
+    FINISHED
+  } state_t;
+
+  state_t     state;
+  logic [5:0] units;
+  logic [2:0] bit_index;
+  logic [5:0] trial;
+
+  // the register holds u = code + 32, so the sign bit is the inverted msb
+  assign trial = units | (6'b000001 << bit_index);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state     <= IDLE;
+      units     <= 6'd32;
+      bit_index <= 3'd5;
+    end else begin
+      case (state)
+        IDLE, FINISHED:
+          if (start) begin
+            state     <= SETTLE;
+            units     <= 6'd0;
+            bit_index <= 3'd5;
+          end
+        SETTLE:
+          state <= COMPARE;
+        COMPARE: begin
+          // line above thr means the offset left is positive, so the trial bit stays
+          if (cmp) units <= trial;
+          if (bit_index == 3'd0) state <= FINISHED;
+          else begin
+            bit_index <= bit_index - 3'd1;
+            state     <= SETTLE;
+          end
+        end
+        default:
+          state <= IDLE;
+      endcase
+    end
+  end
+
+  // the latch fires in the middle of the compare clock
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) strobe <= 1'b0;
+    else strobe <= (state == COMPARE);
+  end
+
+  logic [5:0] search_units;
+  assign search_units = (state == SETTLE || state == COMPARE) ? trial : units;
+
+  always_comb begin
+    if (fuse_valid && (state == IDLE || state == FINISHED)) code = fuse_code;
+    else code = search_units ^ 6'b100000;
+  end
+
+  assign trim = (state == COMPARE);
+  assign done = (state == FINISHED);
+
+endmodule
