@@ -9,9 +9,9 @@ Mtrim_n trim_n trim vss vss sg13_lv_nmos w=0.5u l=0.13u   $ matched to the pmos 
 * input switches
 Mdummy_n inp vdd thr vss sg13_lv_nmos w=2u l=0.13u   $ same as the inn switches
 Mdummy_p inp vss thr vdd sg13_lv_pmos w=2u l=0.13u   $ same as the inn switches
-Msense_n inn trim_n sense vss sg13_lv_nmos w=2u l=0.13u   $ about 2.3 kohm at 0.35 V and ss_cold, pole near 1.7 GHz on 40 fF
+Msense_n inn trim_n sense vss sg13_lv_nmos w=2u l=0.13u   $ about 2 kohm at 0.35 V and ss_cold, pole near 2 GHz on 40 fF
 Msense_p inn trim sense vdd sg13_lv_pmos w=2u l=0.13u   $ equal width cancels the nmos gate feedthrough
-Mthr_n inn trim thr vss sg13_lv_nmos w=2u l=0.13u   $ about 2.3 kohm at 0.35 V and ss_cold, pole near 1.7 GHz on 40 fF
+Mthr_n inn trim thr vss sg13_lv_nmos w=2u l=0.13u   $ about 2 kohm at 0.35 V and ss_cold, pole near 2 GHz on 40 fF
 Mthr_p inn trim_n thr vdd sg13_lv_pmos w=2u l=0.13u   $ equal width cancels the nmos gate feedthrough
 
 * strobe buffer
