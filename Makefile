@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/clasp.toml
 
-.PHONY: all rtl test signoff check macro op clean
+.PHONY: all rtl test signoff check macro oplist datasheet clean
 
 all: rtl
 
@@ -18,12 +18,20 @@ test:
 signoff: rtl
 	$(SIGNOFF) run $(CONFIG)
 
-check: rtl test signoff
-	@echo "signoff/pending:"
-	@cat signoff/pending
+check: rtl test
+	$(SIGNOFF) run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 macro: rtl
 	$(SIGNOFF) sim $(CONFIG) macro --corner tt
+
+oplist:
+	$(SIGNOFF) sim $(CONFIG) oplist --corner tt --schematic --out build/oplist_tt
+	$(SIGNOFF) sim $(CONFIG) oplist --corner ss_cold --schematic --at vthr=0.2,0.35 --out build/oplist_ss_cold
+	$(SIGNOFF) sim $(CONFIG) oplist --corner ff_hot --schematic --at vthr=0.2,0.35 --out build/oplist_ff_hot
+	cat build/oplist_*/spec/oplist/*/command.log
+
+datasheet:
+	$(PYTHON) -m clasp.datasheet build/signoff/clasp doc/plots
 
 clean:
 	rm -rf build spec

@@ -42,7 +42,8 @@ let trimmed_offset_mv = 1000*(line_trimmed - thr_trimmed)
 let last = length(time) - 1
 let code_bits = (v(c5)[last]*32 + v(c4)[last]*16 + v(c3)[last]*8 + v(c2)[last]*4 + v(c1)[last]*2 + v(c0)[last])/v(vdd_clean)[last]
 let code = floor(code_bits + 0.5) - 64*floor((code_bits + 0.5)/32)
-print trimmed_offset_mv code
+let search_done = v(done)[last]/v(vdd_clean)[last]
+print trimmed_offset_mv code search_done
 wrdata macro.txt v(line) v(thr) i(vkick)
 .endc
 .end

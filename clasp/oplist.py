@@ -71,7 +71,7 @@ def run(folder):
     threshold = float(os.environ.get("SIGNOFF_VTHR", "0.275"))
     path = folder / "oplist.sp"
     path.write_text(deck(threshold, devices))
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     (folder / "oplist.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise MeasureError(f"ngspice failed; see {folder / 'oplist.log'}")

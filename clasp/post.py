@@ -15,14 +15,16 @@ def loop(folder, arguments):
 
     pole = waves.read(folder / "loop_pole.txt", 5)
     response = measure.ratio(waves.complex_column(pole, 1), waves.complex_column(pole, 3), "v(line)")
-    buffer_pole = measure.phase_fall_frequency(pole[:, 0], response, 45.0)
+    figures = {"ugb_mhz": ugb / 1e6, "pm_deg": margin}
 
-    return {
-        "ugb_mhz": ugb / 1e6,
-        "pm_deg": margin,
-        "buffer_pole_mhz": buffer_pole / 1e6,
-        "buffer_ratio": buffer_pole / ugb,
-    }
+    # a circuit with no buffer pole still has a loop gain worth judging, so only the
+    # buffer figures are left out, and their row fails as unmeasured
+    try:
+        buffer_pole = measure.phase_fall_frequency(pole[:, 0], response, 45.0)
+    except measure.MeasureError as error:
+        print(f"clasp.post loop: no buffer pole: {error}", file=sys.stderr)
+        return figures
+    return figures | {"buffer_pole_mhz": buffer_pole / 1e6, "buffer_ratio": buffer_pole / ugb}
 
 
 def step(folder, arguments):

@@ -126,13 +126,14 @@ def simulate(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
+    # stderr goes to a file of its own, or its notes split printed numbers
+    with open(log, "w") as out, open(folder / f"{name}.stderr", "w") as err:
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err)
+    output = log.read_text(errors="replace") + (folder / f"{name}.stderr").read_text(errors="replace")
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted", output):
         raise MeasureError(f"ngspice failed on {deck}; see {log}")
     values = {}
-    for name_, number in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", output):
+    for name_, number in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log.read_text(errors="replace")):
         values[name_.lower()] = float(number)
     return values
 
@@ -186,6 +187,7 @@ def run(folder):
         "offset_mv": max(map(abs, residual)),
         "offset_ends_mv": max(map(abs, residual_ends)),
         "step_mv": table[0] - table[-1],
+        "step_mean_mv": (table[31] - table[-32]) / 63,
         "peak_idd_ma": -1000 * trough,
     }
     for threshold, value in zip(THRESHOLDS, residual):

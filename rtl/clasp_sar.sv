@@ -58,11 +58,16 @@ module clasp_sar (
     end
   end
 
-  // the latch fires in the middle of the compare clock
+  // the latch fires in the middle of the compare clock and rests from the next rising edge,
+  // so that its reset kick never reaches the line after the search
+  logic strobe_armed;
+
   always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) strobe <= 1'b0;
-    else strobe <= (state == COMPARE);
+    if (!rst_n) strobe_armed <= 1'b0;
+    else strobe_armed <= (state == COMPARE);
   end
+
+  assign strobe = strobe_armed && (state == COMPARE);
 
   logic [5:0] search_units;
   assign search_units = (state == SETTLE || state == COMPARE) ? trial : units;

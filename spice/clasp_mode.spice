@@ -1,5 +1,3 @@
-* clasp_mode
-
 .subckt clasp_mode vdd vss thr sense line trim strobe inp inn cmp
 
 * trim complement

@@ -1,11 +1,11 @@
 .subckt clasp_trim vdd vss itrim fold_a fold_b trim c0 c1 c2 c3 c4 c5
 
 * reference diode
-XMR itrim itrim vdd vdd sg13_lv_pmos w=0.4u l=12u m=64 ; 64 units, sets the unit at itrim/64
+XMR itrim itrim vdd vdd sg13_lv_pmos w=0.8u l=24u m=64 ; 64 units, sets the unit at itrim/64
 
 * cascode bias
 * vcasc hangs from vdd through a long pmos diode, so the unit drains sit about 0.25 v below vdd at every corner.
-XMB bias_n itrim vdd vdd sg13_lv_pmos w=0.4u l=12u m=2 ; two units, well above leakage at 105 c
+XMB bias_n itrim vdd vdd sg13_lv_pmos w=0.8u l=24u m=2 ; two units, well above leakage at 105 c
 XNB bias_n bias_n vss vss sg13_lv_nmos w=0.5u l=4u ; long, weak inversion mirror
 XNC vcasc bias_n vss vss sg13_lv_nmos w=0.5u l=4u ; same as its diode
 XMD vcasc vcasc vdd vdd sg13_lv_pmos w=0.3u l=30u ; vsg about 0.25 v above the cascode vsg
@@ -27,13 +27,13 @@ XPIT trim_n trim vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum, loads two gates
 XNIT trim_n trim vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum
 
 * unit groups
-XU0 d0 itrim vdd vdd sg13_lv_pmos w=0.4u l=12u m=1 ; unit, 4.8 um2 for matching
-XU1 d1 itrim vdd vdd sg13_lv_pmos w=0.4u l=12u m=2 ; two units
-XU2 d2 itrim vdd vdd sg13_lv_pmos w=0.4u l=12u m=4 ; four units
-XU3 d3 itrim vdd vdd sg13_lv_pmos w=0.4u l=12u m=8 ; eight units
-XU4 d4 itrim vdd vdd sg13_lv_pmos w=0.4u l=12u m=16 ; sixteen units
-XU5 d5 itrim vdd vdd sg13_lv_pmos w=0.4u l=12u m=32 ; thirty-two units
-XUT dt itrim vdd vdd sg13_lv_pmos w=0.4u l=12u m=1 ; trim-only unit
+XU0 d0 itrim vdd vdd sg13_lv_pmos w=0.8u l=24u m=1 ; unit, 19 um2 so that the major carry stays within half a step
+XU1 d1 itrim vdd vdd sg13_lv_pmos w=0.8u l=24u m=2 ; two units
+XU2 d2 itrim vdd vdd sg13_lv_pmos w=0.8u l=24u m=4 ; four units
+XU3 d3 itrim vdd vdd sg13_lv_pmos w=0.8u l=24u m=8 ; eight units
+XU4 d4 itrim vdd vdd sg13_lv_pmos w=0.8u l=24u m=16 ; sixteen units
+XU5 d5 itrim vdd vdd sg13_lv_pmos w=0.8u l=24u m=32 ; thirty-two units
+XUT dt itrim vdd vdd sg13_lv_pmos w=0.8u l=24u m=1 ; trim-only unit
 
 * steering switches
 XSA0 sum_a c0_n d0 vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum, drop under 1 mv

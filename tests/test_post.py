@@ -202,7 +202,6 @@ def late_macro(folder):
 
 NOTHING = {
     "loop gain never crosses": ("loop", cut_loop_sweep),
-    "buffer phase never falls": ("loop", cut_pole_sweep),
     "no step edges": ("step", flatten_source),
     "one kick sign": ("kick", one_kick_sign),
     "short start-up run": ("startup", short_startup),
@@ -216,3 +215,14 @@ def test_nothing_found(tmp_path, capsys, monkeypatch, case):
     WRITERS[bench](tmp_path)
     change(tmp_path)
     check_fails(tmp_path, bench, capsys, monkeypatch)
+
+
+def test_missing_buffer_pole_leaves_only_its_figures_out(tmp_path, capsys, monkeypatch):
+    WRITERS["loop"](tmp_path)
+    cut_pole_sweep(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["loop"]) == 0
+    printed = capsys.readouterr()
+    names = [line.split(" = ")[0] for line in printed.out.splitlines()]
+    assert names == ["ugb_mhz", "pm_deg"]
+    assert "no buffer pole" in printed.err

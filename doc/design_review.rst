@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan was broken by concrete cases before any circuit was designed, and again by a second
+reading of the plan and the specification. The table keeps each case that held, its severity, the
+fix, and the run or row that now covers it. Status is that of the schematic runs of
+``signoff run signoff/clasp.toml`` at the four corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R1
+     - A search clocked at 50 kHz with an inverter on the line resolves only 0.35 to 0.5 mV per
+       decision, because reversing a decision moves about 1 pC through Cq, and the first decision
+       is biased.
+     - high
+     - A settle clock with the loop closed and a compare clock from that linear start for every
+       bit, a PMOS-input clocked latch fired in the middle of the compare clock, and one trim-only
+       DAC unit that shifts the compared levels by half a step.
+     - Rows offset_trimmed (30 samples) and function_typical, met.
+   * - R2
+     - At ff_hot with cap bcs the buffer-pole ratio reaches only 4.9 to 5.5 with gmc = 0.9 mS.
+     - high
+     - Cascodes at 2 x 60 uA near weak inversion, the DAC behind one cascode per side.
+     - Row buffer_pole at every corner and both thresholds, met (6.0 to 6.6).
+   * - R3
+     - With series injection the input device on the fold_a side adds its own current, so
+       v(fold_a)/v(line) misreads the buffer pole.
+     - high
+     - A second instance with the inputs at AC ground and the line driven through 1 F. The
+       transistor runs showed that ``gp`` must be held at AC ground there too, because a finite
+       cascode gain adds Z(gp)/(gms ro) to the source impedance.
+     - Row buffer_pole, met. The operating-point listing prints gms at tt.
+   * - R4
+     - At ff_hot ``gp`` rises to 0.97 V, into the mirror's triode region.
+     - high
+     - Low-voltage cascode mirror with a replica-set ``vcp`` 0.28 V below vdd, wide mirror
+       cascodes, output PMOS at 0.44 V source-gate voltage at ff_hot.
+     - Operating-point listing at ss_cold and ff_hot, ``gp`` at 0.83 to 0.88 of its window at
+       ff_hot. Loop, psrr and kick rows at ff_hot, met.
+   * - R5
+     - Wired straight, the binary groups put code -1 at +15.75 mV and code 0 at -15.75 mV.
+     - high
+     - c5 inverted inside clasp_trim.
+     - The trim bench prints the correction at codes -32, -1, 0 and +31. Rows trim_step_carry,
+       trim_span_low and trim_span_high, met.
+   * - R6
+     - At ff_hot and thr = 0.2 V the input pair has 0 to 30 mV of margin.
+     - medium
+     - Folding nodes set by a resistor drop under a cascode replica, near 0.28 V.
+     - Operating-point listing at ff_hot, thr = 0.2 V: 65 mV of margin. Row offset_trimmed across
+       the thresholds, met.
+   * - R7
+     - A slow decision edge reaches the register at mid-level, so the register latches an unknown.
+     - medium
+     - The latch of R1 resolves in 4 to 7 ns and ``cmp`` is taken at the next rising edge.
+     - Trim and macro benches, met. The logic bench with a random comparator is not built yet
+       (listed).
+   * - R8
+     - With a constant itrim the step grows about 25 % from 27 to 105 C.
+     - medium, stretch
+     - Drift budgeted. The tracking itrim is not built.
+     - Stretch row offset_trimmed_ends, printed.
+   * - R9
+     - A plain replica diode makes Iq 30 to 50 % low at thr = 0.2 V.
+     - low
+     - The replica drain is dropped by a wide NMOS to about 0.17 V. Iq is 25 % high at tt
+       instead, which costs supply current only.
+     - Rows supply_current and phase_margin at both thresholds, met.
+   * - S1
+     - No row holds bandwidth, rejection and kick recovery on the extracted layout, so layout
+       parasitics could take the bandwidth under 15 MHz with every row green.
+     - high
+     - When clasp_core is drawn, the loop, psrr and kick benches run on clasp_buffer with the
+       extracted core, at all four corners and both thresholds, against the same limits.
+     - Not built yet (listed as extracted_benches in the pending list).
+   * - S2
+     - A DAC 40 % low in current (0.3 mV step, 9.5 mV span) passes every row, because 30 samples
+       never reach the outer codes and the macro's 3 mV limit accepts an untrimmed offset.
+     - high
+     - The trim bench measures the closed-loop correction at codes -32, -1, 0 and +31 at 27 C,
+       and rows hold the mean step to 0.5 mV within 10 %, the major-carry step within half a
+       step, and both ends to 15.75 mV within 10 %. The macro bench holds its trimmed offset to
+       0.8 mV and requires ``done``.
+     - Rows trim_step_mean, trim_step_carry, trim_span_low, trim_span_high, macro_trim_done and
+       macro_trimmed_offset, met.
