@@ -156,17 +156,27 @@ def run(folder):
     link.symlink_to(program)
 
     searched = simulate(folder, "search", search_deck(vdd))
-    error_low, error_high, trough, done, bits = need(
-        searched, "error_low", "error_high", "idd_trough", "found_done", "found_bits")
+    code = found_code(searched, vdd)
+    static = simulate(folder, "residual", static_deck(vdd, code, [("nominal", temperature)]))
+    ends = simulate(folder, "residual_ends", static_deck(vdd, code, [("nominal", temperature), ("cold", -20), ("hot", 105)]))
+    return evaluate(code, searched, static, ends)
+
+
+def found_code(searched, vdd):
+    """The two's complement code on the pins at the end of the search run."""
+    done, bits = need(searched, "found_done", "found_bits")
     if done < vdd / 2:
         raise MeasureError("the search never asserted done")
     unsigned = round(bits / vdd)
-    code = unsigned - 64 if unsigned >= 32 else unsigned
+    if not 0 <= unsigned <= 63 or abs(bits / vdd - unsigned) > 0.1:
+        raise MeasureError(f"the code pins read {bits / vdd:.3f} units, not a code")
+    return unsigned - 64 if unsigned >= 32 else unsigned
+
+
+def evaluate(code, searched, static, ends):
+    """Figures from the line errors (V) that the search run and the two static runs printed."""
+    error_low, error_high, trough = need(searched, "error_low", "error_high", "idd_trough")
     untrimmed_search = 1000 * (error_low + error_high) / 2
-
-    static = simulate(folder, "residual", static_deck(vdd, code, [("nominal", temperature)]))
-    ends = simulate(folder, "residual_ends", static_deck(vdd, code, [("nominal", temperature), ("cold", -20), ("hot", 105)]))
-
     untrimmed = 1000 * sum(need(static, "untrimmed_a_nominal", "untrimmed_b_nominal")) / 2
     untrimmed_ends = 1000 * sum(need(ends, "untrimmed_a_nominal", "untrimmed_b_nominal")) / 2
     table = {applied: untrimmed - 1000 * need(static, f"table_{code_name(applied)}")[0] for applied in TABLE_CODES}

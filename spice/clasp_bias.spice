@@ -25,5 +25,5 @@ Mcp_sink vcp ibias vss vss sg13_lv_nmos w=6u l=3u ; 10 uA copy of the reference
 Mrep irep vbp vdd vdd sg13_lv_pmos w=4u l=2u m=5 ; 10 uA to the output replica
 
 * trim reference
-Mtr_sink itrim ibias vss vss sg13_lv_nmos w=1.9u l=3u ; 2.6 uA for a 0.5 mV step with gm1 near 165 uS
+Mtr_sink itrim ibias vss vss sg13_lv_nmos w=1.9u l=3u ; about 2.8 uA, a 0.5 mV step with gm1 near 178 uS
 .ends clasp_bias
