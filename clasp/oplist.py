@@ -1,12 +1,11 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from clasp.measure import MeasureError
-from clasp.trim import ROOT, need
+from clasp.ngspice import ROOT, circuit, held_pins, need, simulate
 
 MARGIN = 0.05
 
@@ -40,23 +39,8 @@ def transistors(parts, cell, path):
 
 
 def deck(threshold, devices):
-    lines = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
-    lines += [f".include {ROOT / 'spice' / name}.spice" for name in ("clasp_core", "clasp_buffer")]
-    lines += [
-        "vsupply vdd 0 {vdd}",
-        "vlow low 0 0",
-        "ibias vdd ibias 10u",
-        "rbias ibias 0 10meg",
-        f"vthr thr_src 0 {threshold}",
-        "rthr thr_src thr 1k",
-        "xdut vdd 0 ibias thr line line low low low low low low low low cmp clasp_buffer",
-        "cload line 0 10p",
-        "rload line 0 10k",
-        ".control",
-        "op",
-        "print v(xdut.xcore.gp) v(xdut.fold_a) v(vdd)",
-    ]
-    for number, (path, model) in enumerate(devices):
+    lines = [circuit(f"vthr thr_src 0 {threshold}"), *held_pins(), ".control", "op", "print v(xdut.xcore.gp) v(xdut.fold_a) v(vdd)"]
+    for path, model in devices:
         device = f"@n.{path}.n{model}"
         lines.append(f"print {device}[vds] {device}[vdss] {device}[ids] {device}[gm] {device}[gds]")
     lines += [".endc", ".end"]
@@ -69,15 +53,7 @@ def run(folder):
     if not devices:
         raise MeasureError("no transistor found under clasp_buffer")
     threshold = float(os.environ.get("SIGNOFF_VTHR", "0.275"))
-    path = folder / "oplist.sp"
-    path.write_text(deck(threshold, devices))
-    done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / "oplist.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise MeasureError(f"ngspice failed; see {folder / 'oplist.log'}")
-    values = {}
-    for name, number in re.findall(r"(?m)^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", done.stdout):
-        values[name.lower()] = float(number)
+    values = simulate(folder, "oplist", deck(threshold, devices))
 
     rows, worst = [], math.inf
     for path, model in devices:

@@ -87,8 +87,7 @@ def main(argv=None):
         print(f"clasp.post {arguments.bench}: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    waves.print_figures(figures)
     return 0
 
 

@@ -1,14 +1,11 @@
-import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 from clasp.measure import MeasureError
+from clasp.ngspice import ROOT, circuit, held_pins, need, simulate
+from clasp.waves import print_figures
 
-ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["clasp_core", "clasp_buffer"]
 THRESHOLDS = [0.2, 0.275, 0.35]
 TABLE_CODES = [-32, -1, 0, 31]
 CLOCK_PERIOD = 10e-6
@@ -31,23 +28,6 @@ def code_name(code):
     return f"m{-code}" if code < 0 else f"p{code}" if code > 0 else "0"
 
 
-def circuit(vdd_expression, thr_source):
-    includes = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
-    includes += [f".include {ROOT / 'spice' / (name + '.spice')}" for name in CELLS]
-    return "\n".join(includes + [
-        "",
-        f"vsupply vdd 0 {vdd_expression}",
-        "ibias vdd ibias 10u",
-        "rbias ibias 0 10meg",
-        thr_source,
-        "rthr thr_src thr 1k",
-        "xdut vdd 0 ibias thr line line trim strobe c5 c4 c3 c2 c1 c0 cmp clasp_buffer",
-        "cload line 0 10p",
-        "rload line 0 10k",
-        "",
-    ])
-
-
 def pwl(points):
     return "pwl(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")"
 
@@ -58,7 +38,7 @@ def search_deck(vdd):
     high = vdd
     lines = [
         "* trim search",
-        circuit("{vdd}", "vthr thr_src 0 0.275"),
+        circuit("vthr thr_src 0 0.275"),
         f"vclock clock 0 pulse(0 {high} {period / 2} 100p 100p {period / 2 - 100e-12} {period})",
         f"vreset reset 0 pwl(0 0 1u 0 1.0001u {high})",
         f"vstart start 0 {pwl([(0, 0), (START_AT * period, 0), (START_AT * period + 1e-10, high), ((START_AT + 1.5) * period, high), ((START_AT + 1.5) * period + 1e-10, 0)])}",
@@ -100,49 +80,23 @@ def search_deck(vdd):
 
 def static_deck(vdd, code, temperatures):
     """Operating points of the same circuit with the code on plain sources, at the given temperatures."""
-    lines = ["* trim residual", circuit("{vdd}", "vthr thr_src 0 0.275")]
-    for bit in range(5, -1, -1):
-        lines.append(f"vcode{bit} c{bit} 0 0")
-    lines += ["vtrim trim 0 0", "vstrobe strobe 0 0", "", ".control"]
+    lines = ["* trim residual", circuit("vthr thr_src 0 0.275"), *held_pins(), "", ".control"]
 
     def point(label, applied, threshold):
-        steps = [f"alter vcode{bit} dc={level * vdd}" for bit, level in zip(range(5, -1, -1), code_bits(applied))]
+        steps = [f"alter vc{bit} dc={level * vdd}" for bit, level in zip(range(5, -1, -1), code_bits(applied))]
         steps += [f"alter vthr dc={threshold}", "op", f"let {label} = v(line) - v(thr)", f"print {label}"]
         return steps
 
     for label, temperature in temperatures:
         lines.append(f"option temp={temperature}")
-        lines += point(f"untrimmed_a_{label}", -1, 0.275) + point(f"untrimmed_b_{label}", 0, 0.275)
         if label == "nominal":
+            lines += point("untrimmed_a_nominal", -1, 0.275) + point("untrimmed_b_nominal", 0, 0.275)
             for applied in TABLE_CODES:
                 lines += point(f"table_{code_name(applied)}", applied, 0.275)
         for threshold in THRESHOLDS:
             lines += point(f"residual_{label}_{round(threshold * 1000)}", code, threshold)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def simulate(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    # stderr goes to a file of its own, or its notes split printed numbers
-    with open(log, "w") as out, open(folder / f"{name}.stderr", "w") as err:
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err)
-    output = log.read_text(errors="replace") + (folder / f"{name}.stderr").read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted", output):
-        raise MeasureError(f"ngspice failed on {deck}; see {log}")
-    values = {}
-    for name_, number in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log.read_text(errors="replace")):
-        values[name_.lower()] = float(number)
-    return values
-
-
-def need(values, *names):
-    missing = [name for name in names if name not in values or not math.isfinite(values[name])]
-    if missing:
-        raise MeasureError(f"ngspice printed no value for {', '.join(missing)}")
-    return [values[name] for name in names]
 
 
 def run(folder):
@@ -157,9 +111,8 @@ def run(folder):
 
     searched = simulate(folder, "search", search_deck(vdd))
     code = found_code(searched, vdd)
-    static = simulate(folder, "residual", static_deck(vdd, code, [("nominal", temperature)]))
-    ends = simulate(folder, "residual_ends", static_deck(vdd, code, [("nominal", temperature), ("cold", -20), ("hot", 105)]))
-    return evaluate(code, searched, static, ends)
+    static = simulate(folder, "residual", static_deck(vdd, code, [("nominal", temperature), ("cold", -20), ("hot", 105)]))
+    return evaluate(code, searched, static)
 
 
 def found_code(searched, vdd):
@@ -173,27 +126,24 @@ def found_code(searched, vdd):
     return unsigned - 64 if unsigned >= 32 else unsigned
 
 
-def evaluate(code, searched, static, ends):
-    """Figures from the line errors (V) that the search run and the two static runs printed."""
+def evaluate(code, searched, static):
+    """Figures from the line errors (V) that the search run and the static run printed."""
     error_low, error_high, trough = need(searched, "error_low", "error_high", "idd_trough")
     untrimmed_search = 1000 * (error_low + error_high) / 2
     untrimmed = 1000 * sum(need(static, "untrimmed_a_nominal", "untrimmed_b_nominal")) / 2
-    untrimmed_ends = 1000 * sum(need(ends, "untrimmed_a_nominal", "untrimmed_b_nominal")) / 2
     table = {applied: untrimmed - 1000 * need(static, f"table_{code_name(applied)}")[0] for applied in TABLE_CODES}
     residual = [1000 * value for value in need(static, *(f"residual_nominal_{round(t * 1000)}" for t in THRESHOLDS))]
-    residual_ends = [1000 * value for value in need(ends, *(f"residual_{label}_{round(t * 1000)}"
+    residual_ends = [1000 * value for value in need(static, *(f"residual_{label}_{round(t * 1000)}"
                                                           for label in ("cold", "hot") for t in THRESHOLDS))]
 
-    # every run must hold the same mismatch sample, or the code found belongs to another circuit
-    for label, other in (("search", untrimmed_search), ("temperature", untrimmed_ends)):
-        if abs(other - untrimmed) > 0.05:
-            raise MeasureError(f"the {label} run saw an untrimmed offset of {other:.4f} mV against {untrimmed:.4f} mV")
+    # both runs must hold the same mismatch sample, or the code found belongs to another circuit
+    if abs(untrimmed_search - untrimmed) > 0.05:
+        raise MeasureError(f"the search run saw an untrimmed offset of {untrimmed_search:.4f} mV against {untrimmed:.4f} mV")
 
     figures = {
         "code": code,
         "offset_untrimmed_mv": untrimmed,
         "offset_untrimmed_search_mv": untrimmed_search,
-        "offset_untrimmed_ends_mv": untrimmed_ends,
         "offset_mv": max(map(abs, residual)),
         "offset_ends_mv": max(map(abs, residual_ends)),
         "step_mv": table[0] - table[-1],
@@ -214,8 +164,7 @@ def main():
     except (KeyError, MeasureError, ValueError, OSError) as error:
         print(f"clasp.trim: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

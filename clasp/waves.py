@@ -56,3 +56,8 @@ def _numeric(fields):
 def complex_column(data, real):
     """Complex vector from the real column `real` and the imaginary one after it."""
     return data[:, real] + 1j * data[:, real + 1]
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

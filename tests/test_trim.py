@@ -21,10 +21,9 @@ def ideal_runs(offset, code, step=STEP, drift=0.0, search_offset=None):
     static = {"untrimmed_a_nominal": error(-1), "untrimmed_b_nominal": error(0)}
     static |= {f"table_{trim.code_name(applied)}": error(applied) for applied in trim.TABLE_CODES}
     static |= {f"residual_nominal_{round(t * 1000)}": error(code, (t - 0.275) * 1e-3) for t in trim.THRESHOLDS}
-    ends = {"untrimmed_a_nominal": error(-1), "untrimmed_b_nominal": error(0)}
-    ends |= {f"residual_cold_{round(t * 1000)}": error(code, -drift) for t in trim.THRESHOLDS}
-    ends |= {f"residual_hot_{round(t * 1000)}": error(code, drift) for t in trim.THRESHOLDS}
-    return searched, static, ends
+    static |= {f"residual_cold_{round(t * 1000)}": error(code, -drift) for t in trim.THRESHOLDS}
+    static |= {f"residual_hot_{round(t * 1000)}": error(code, drift) for t in trim.THRESHOLDS}
+    return searched, static
 
 
 def test_code_bits_are_twos_complement():
@@ -38,12 +37,12 @@ def test_code_bits_are_twos_complement():
 
 @pytest.mark.parametrize("code", [-32, -7, -1, 0, 5, 31])
 def test_found_code_reads_the_pins(code):
-    searched, _, _ = ideal_runs(0.0, code)
+    searched, _ = ideal_runs(0.0, code)
     assert trim.found_code(searched, VDD) == code
 
 
 def test_found_code_needs_done_and_clean_levels():
-    searched, _, _ = ideal_runs(0.0, 3)
+    searched, _ = ideal_runs(0.0, 3)
     with pytest.raises(MeasureError):
         trim.found_code(searched | {"found_done": 0.0}, VDD)
     with pytest.raises(MeasureError):
@@ -86,7 +85,7 @@ def test_another_mismatch_sample_in_the_search_run_fails():
         trim.evaluate(3, *runs)
 
 
-@pytest.mark.parametrize("part, name", [(1, "table_m32"), (2, "residual_hot_350"), (0, "idd_trough")])
+@pytest.mark.parametrize("part, name", [(1, "table_m32"), (1, "residual_hot_350"), (0, "idd_trough")])
 def test_missing_value_fails(part, name):
     runs = list(ideal_runs(1.0e-3, 2))
     del runs[part][name]
@@ -95,7 +94,15 @@ def test_missing_value_fails(part, name):
 
 
 def test_nan_value_fails():
-    searched, static, ends = ideal_runs(1.0e-3, 2)
+    searched, static = ideal_runs(1.0e-3, 2)
     static["residual_nominal_200"] = float("nan")
     with pytest.raises(MeasureError):
-        trim.evaluate(2, searched, static, ends)
+        trim.evaluate(2, searched, static)
+
+
+def test_bench_pins_follow_the_port_order_of_clasp_buffer():
+    from clasp import ngspice
+
+    header = (ngspice.ROOT / "spice" / "clasp_buffer.spice").read_text().split("\n")[0].split()
+    assert header[:2] == [".subckt", "clasp_buffer"]
+    assert " ".join(header[2:]) == f"vdd vss ibias thr sense line {' '.join(ngspice.DIGITAL)} cmp"

@@ -1,0 +1,56 @@
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from clasp.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = ["clasp_core", "clasp_buffer"]
+DIGITAL = ["trim", "strobe", "c5", "c4", "c3", "c2", "c1", "c0"]
+
+
+def circuit(thr_source):
+    """clasp_buffer under the bench load, for the command benches that write their own decks."""
+    includes = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    includes += [f".include {ROOT / 'spice' / (name + '.spice')}" for name in LEVELS]
+    return "\n".join(includes + [
+        "",
+        "vsupply vdd 0 {vdd}",
+        "ibias vdd ibias 10u",
+        "rbias ibias 0 10meg",
+        thr_source,
+        "rthr thr_src thr 1k",
+        f"xdut vdd 0 ibias thr line line {' '.join(DIGITAL)} cmp clasp_buffer",
+        "cload line 0 10p",
+        "rload line 0 10k",
+        "",
+    ])
+
+
+def held_pins():
+    """Plain sources at 0 V on the code, trim and strobe pins, named v<pin>."""
+    return [f"v{pin} {pin} 0 0" for pin in DIGITAL]
+
+
+def simulate(folder, name, text):
+    """Run a deck in the folder and return {name: value} of the lines 'name = number' that it printed."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    # stderr goes to a file of its own, or its notes split printed numbers
+    with open(log, "w") as out, open(folder / f"{name}.stderr", "w") as err:
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err)
+    printed = log.read_text(errors="replace")
+    output = printed + (folder / f"{name}.stderr").read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted", output):
+        raise MeasureError(f"ngspice failed on {deck}; see {log}")
+    return {key.lower(): float(number) for key, number in re.findall(r"(?m)^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", printed)}
+
+
+def need(values, *names):
+    missing = [name for name in names if name not in values or not math.isfinite(values[name])]
+    if missing:
+        raise MeasureError(f"ngspice printed no value for {', '.join(missing)}")
+    return [values[name] for name in names]
