@@ -39,7 +39,7 @@ def transistors(parts, cell, path):
 
 
 def deck(threshold, devices):
-    lines = [circuit(f"vthr thr_src 0 {threshold}"), *held_pins(), ".control", "op", "print v(xdut.xcore.gp) v(xdut.fold_a) v(vdd)"]
+    lines = [circuit(f"vthr thr_src 0 {threshold}"), *held_pins(), ".control", "op", "print v(xdut.gp) v(xdut.fold_a) v(vdd)"]
     for path, model in devices:
         device = f"@n.{path}.n{model}"
         lines.append(f"print {device}[vds] {device}[vdss] {device}[ids] {device}[gm] {device}[gds]")
@@ -65,7 +65,7 @@ def run(folder):
             worst = min(worst, margin)
         rows.append((path[5:], model[7:], abs(vds), abs(vdss), margin, abs(ids), gm, gds))
 
-    gp, fold, vdd = need(values, "v(xdut.xcore.gp)", "v(xdut.fold_a)", "v(vdd)")
+    gp, fold, vdd = need(values, "v(xdut.gp)", "v(xdut.fold_a)", "v(vdd)")
     cascode = next(row for row in rows if row[0] == "xcore.xfold.xmcasc_a")
     mirror = next(row for row in rows if row[0] == "xcore.xfold.xmmir_a")
     mirror_cascode = next(row for row in rows if row[0] == "xcore.xfold.xmmc_a")
