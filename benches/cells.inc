@@ -1,7 +1,4 @@
 .include ../spice/clasp_bias.spice
-.include ../spice/clasp_fold.spice
-.include ../spice/clasp_out.spice
-.include ../spice/clasp_qfg.spice
 .include ../spice/clasp_trim.spice
 .include ../spice/clasp_mode.spice
 .include ../spice/clasp_core.spice

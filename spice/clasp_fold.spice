@@ -2,7 +2,6 @@
 
 * tail
 XMtail tail vbp vdd vdd sg13_lv_pmos w=4u l=2u m=9 ; 18 uA, nine units of the bias diode
-Xwire_tail tail vss cparasitic c=10f
 
 * input pair, n-well tied to the tail
 XMina fold_a inp tail tail sg13_lv_pmos w=24u l=0.5u ng=6 ; gm/id near 19 at 9 uA, 12 um2 for matching
@@ -11,8 +10,6 @@ XMinb fold_b inn tail tail sg13_lv_pmos w=24u l=0.5u ng=6 ; gm/id near 19 at 9 u
 * folding sinks
 XMsink_a fold_a vbn vss vss sg13_lv_nmos w=6u l=3u m=7 ; 70 uA in seven units, long for matching
 XMsink_b fold_b vbn vss vss sg13_lv_nmos w=6u l=3u m=7 ; 70 uA in seven units, long for matching
-Xwire_fa fold_a vss cparasitic c=20f
-Xwire_fb fold_b vss cparasitic c=20f
 
 * folded cascodes
 XMcasc_a gp vcn fold_a vss sg13_lv_nmos w=4u l=0.4u m=10 ; 60 uA near weak inversion for a high gms
@@ -23,5 +20,4 @@ XMmir_b mir_b mirror vdd vdd sg13_lv_pmos w=80u l=2u ng=16 ; 60 uA at gm/id near
 XMmir_a mir_a mirror vdd vdd sg13_lv_pmos w=80u l=2u ng=16 ; 60 uA at gm/id near 10
 XMmc_b mirror vcp mir_b vdd sg13_lv_pmos w=158.4u l=0.3u ng=36 ; wide for a low vdsat, so the mirror fits at ff_hot
 XMmc_a gp vcp mir_a vdd sg13_lv_pmos w=158.4u l=0.3u ng=36 ; wide for a low vdsat, so the mirror fits at ff_hot
-Xwire_gp gp vss cparasitic c=20f
 .ends clasp_fold

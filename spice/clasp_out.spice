@@ -6,5 +6,4 @@ XMout_n line gn vss vss sg13_lv_nmos w=3u l=0.2u m=15 ; 150 uA quiescent, 15 rep
 
 * ahuja capacitor, bottom plate on the line
 XCcomp fold_a line cap_cmim w=25.8u l=25.8u ; 1.0 pF, sets the unity-gain frequency with gm1
-Xwire_line line vss cparasitic c=50f
 .ends clasp_out
