@@ -1,8 +1,10 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/clasp.toml
+CORE_CONFIG := signoff/clasp_core.toml
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all rtl test signoff check macro oplist datasheet clean
+.PHONY: all rtl layout layout-plot test signoff check macro oplist datasheet clean
 
 all: rtl
 
@@ -12,14 +14,25 @@ build/rtl/clasp_sar.vvp: rtl/clasp_sar.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# the kit's PCells load only in the klayout program, not in the python module
+layout: build/gds/clasp_core.gds
+
+build/gds/clasp_core.gds: layout/clasp_core.py
+	mkdir -p build/gds
+	$(KLAYOUT) -r layout/clasp_core.py
+
+layout-plot: build/gds/clasp_core.gds
+	$(KLAYOUT) -r layout/plot.py
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	$(SIGNOFF) run $(CONFIG)
+signoff: rtl layout
+	$(SIGNOFF) run $(CORE_CONFIG); core=$$?; $(SIGNOFF) run $(CONFIG); status=$$?; [ $$core -eq 0 ] && exit $$status || exit $$core
 
-check: rtl test
-	$(SIGNOFF) run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+check: rtl test layout
+	$(SIGNOFF) run $(CORE_CONFIG); core=$$?; $(SIGNOFF) run $(CONFIG); status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; [ $$core -eq 0 ] && exit $$status || exit $$core
 
 macro: rtl
 	$(SIGNOFF) sim $(CONFIG) macro --corner tt

@@ -7,7 +7,7 @@ from pathlib import Path
 from clasp.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ["clasp_core", "clasp_buffer"]
+LEVELS = ["clasp_buffer"]
 DIGITAL = ["trim", "strobe", "c5", "c4", "c3", "c2", "c1", "c0"]
 
 

@@ -48,7 +48,7 @@ def deck(threshold, devices):
 
 
 def run(folder):
-    parts = subcircuits([os.environ["SIGNOFF_NETLIST"], ROOT / "spice" / "clasp_core.spice", ROOT / "spice" / "clasp_buffer.spice"])
+    parts = subcircuits([os.environ["SIGNOFF_NETLIST"], ROOT / "spice" / "clasp_buffer.spice"])
     devices = list(transistors(parts, "clasp_buffer", "xdut"))
     if not devices:
         raise MeasureError("no transistor found under clasp_buffer")
