@@ -101,6 +101,18 @@ def phase_margin(frequency, loop, start_limit=90.0):
     return float(180.0 + phase[i] + fraction * (phase[i + 1] - phase[i]))
 
 
+def low_frequency_gain_db(frequency, loop, start_limit=45.0):
+    """|T| in dB at the first frequency of the sweep."""
+    _frequencies(frequency)
+    first = complex(np.asarray(loop, dtype=complex)[0])
+    if first == 0:
+        raise MeasureError("loop gain is zero at the first frequency")
+    # a negative real part there is a swapped injection, not a gain
+    if abs(np.degrees(np.angle(first))) > start_limit:
+        raise MeasureError(f"loop gain phase is {np.degrees(np.angle(first)):.1f} deg at the first frequency, not near 0")
+    return float(20 * np.log10(abs(first)))
+
+
 def phase_fall_frequency(frequency, response, degrees=45.0):
     frequency = _frequencies(frequency)
     phase = _unwrapped_phase(np.asarray(response, dtype=complex))

@@ -72,10 +72,10 @@ def run(folder):
     low = fold + cascode[3]
     high = vdd - mirror[3] - mirror_cascode[3]
 
-    print(f"{'device':28} {'model':5} {'vds':>7} {'vdsat':>7} {'margin':>7} {'id_ua':>8} {'gm_us':>8}")
+    print(f"{'device':28} {'model':5} {'vds':>7} {'vdsat':>7} {'margin':>7} {'id_ua':>8} {'gm_us':>8} {'gds_us':>8}")
     for name, model, vds, vdss, margin, ids, gm, gds in rows:
         flag = "  < 50 mV" if margin < MARGIN else ""
-        print(f"{name:28} {model:5} {vds:7.3f} {vdss:7.3f} {margin:7.3f} {ids * 1e6:8.2f} {gm * 1e6:8.1f}{flag}")
+        print(f"{name:28} {model:5} {vds:7.3f} {vdss:7.3f} {margin:7.3f} {ids * 1e6:8.2f} {gm * 1e6:8.1f} {gds * 1e6:8.2f}{flag}")
     print(f"gp_v = {gp:.4f}")
     print(f"gp_window_low_v = {low:.4f}")
     print(f"gp_window_high_v = {high:.4f}")

@@ -15,7 +15,8 @@ def loop(folder, arguments):
 
     pole = waves.read(folder / "loop_pole.txt", 5)
     response = measure.ratio(waves.complex_column(pole, 1), waves.complex_column(pole, 3), "v(line)")
-    figures = {"ugb_mhz": ugb / 1e6, "pm_deg": margin}
+    figures = {"ugb_mhz": ugb / 1e6, "pm_deg": margin,
+               "dc_gain_db": measure.low_frequency_gain_db(frequency, loop_gain)}
 
     # a circuit with no buffer pole still has a loop gain worth judging, so only the
     # buffer figures are left out, and their row fails as unmeasured

@@ -37,6 +37,19 @@ def test_swapped_injection_sign_fails():
         measure.phase_margin(frequency, -loop)
 
 
+@pytest.mark.parametrize("dc_gain", [3162.3, 316.23])
+def test_low_frequency_gain(dc_gain):
+    frequency = frequencies(start=10.0)
+    loop = two_pole(frequency, dc_gain, 15e3 * 1000.0 / dc_gain, 60e6)
+    assert measure.low_frequency_gain_db(frequency, loop) == pytest.approx(20 * np.log10(dc_gain), abs=0.01)
+
+
+def test_low_frequency_gain_of_swapped_sign_fails():
+    frequency = frequencies(start=10.0)
+    with pytest.raises(MeasureError):
+        measure.low_frequency_gain_db(frequency, -two_pole(frequency, 1000.0, 15e3, 60e6))
+
+
 def test_margin_unwraps_past_minus_180():
     frequency = frequencies()
     loop = 10.0 / (1 + 1j * frequency / 1e6) ** 3

@@ -72,7 +72,9 @@ def expected(bench):
     if bench == "loop":
         ugb, margin = two_pole_crossover(*GAIN)
         pole = POLE[0] / (2 * np.pi * (POLE[1] + POLE[2]))
-        return {"ugb_mhz": ugb / 1e6, "pm_deg": margin, "buffer_pole_mhz": pole / 1e6,
+        first = abs(two_pole(frequencies(stop=1e10)[:1], *GAIN))[0]
+        return {"ugb_mhz": ugb / 1e6, "pm_deg": margin, "dc_gain_db": 20 * np.log10(first),
+                "buffer_pole_mhz": pole / 1e6,
                 "buffer_ratio": pole / ugb}
     if bench == "step":
         return {"settle_rise_ns": settling(STEP_TAUS[0], HIGH) * 1e9,
@@ -224,5 +226,5 @@ def test_missing_buffer_pole_leaves_only_its_figures_out(tmp_path, capsys, monke
     assert post.main(["loop"]) == 0
     printed = capsys.readouterr()
     names = [line.split(" = ")[0] for line in printed.out.splitlines()]
-    assert names == ["ugb_mhz", "pm_deg"]
+    assert names == ["ugb_mhz", "pm_deg", "dc_gain_db"]
     assert "no buffer pole" in printed.err
