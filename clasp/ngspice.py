@@ -49,6 +49,45 @@ def simulate(folder, name, text):
     return {key.lower(): float(number) for key, number in re.findall(r"(?m)^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", printed)}
 
 
+def subcircuits(paths):
+    """{name: (ports, [(instance, nets, model)])} of every .subckt in the files, lower case."""
+    found = {}
+    parts = None
+    for path in paths:
+        text = Path(path).read_text(errors="replace").replace("\n+", " ")
+        for line in text.split("\n"):
+            words = re.sub(r";.*|\$ .*", "", line).lower().split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0] == ".subckt":
+                ports = [word for word in words[2:] if "=" not in word]
+                parts = found.setdefault(words[1], (ports, []))[1]
+            elif words[0] == ".ends":
+                parts = None
+            elif parts is not None and words[0][0] in "xm":
+                plain = [word for word in words[1:] if "=" not in word]
+                parts.append((words[0], plain[:-1], plain[-1]))
+    return found
+
+
+def devices(parts, cell, path, nets):
+    """Kit devices under cell as (path, nets, model), with nets named from the top, such as xcore/gn."""
+    ports, inside = parts[cell]
+    for name, connections, model in inside:
+        local = [nets.get(net, f"{path}/{net}") for net in connections]
+        if model in parts:
+            yield from devices(parts, model, f"{path}.{name}", dict(zip(parts[model][0], local)))
+        else:
+            yield f"{path}.{name if name.startswith('x') else 'x' + name}", local, model
+
+
+def buffer_devices():
+    """Kit devices of clasp_buffer, as instance xdut of the command benches."""
+    parts = subcircuits([os.environ["SIGNOFF_NETLIST"], *(ROOT / "spice" / f"{name}.spice" for name in LEVELS)])
+    ports = parts["clasp_buffer"][0]
+    return list(devices(parts, "clasp_buffer", "xdut", {port: port for port in ports}))
+
+
 def need(values, *names):
     missing = [name for name in names if name not in values or not math.isfinite(values[name])]
     if missing:

@@ -5,37 +5,9 @@ import sys
 from pathlib import Path
 
 from clasp.measure import MeasureError
-from clasp.ngspice import ROOT, circuit, held_pins, need, simulate
+from clasp.ngspice import buffer_devices, circuit, held_pins, need, simulate
 
 MARGIN = 0.05
-
-
-def subcircuits(paths):
-    found = {}
-    inside = None
-    for path in paths:
-        text = Path(path).read_text(errors="replace").replace("\n+", " ")
-        for line in text.split("\n"):
-            words = re.sub(r";.*|\$ .*", "", line).split()
-            if not words or words[0].startswith("*"):
-                continue
-            if words[0].lower() == ".subckt":
-                inside = found.setdefault(words[1].lower(), [])
-            elif words[0].lower() == ".ends":
-                inside = None
-            elif inside is not None and words[0][0].lower() in "xm":
-                plain = [word for word in words[1:] if "=" not in word]
-                inside.append((words[0].lower(), plain[-1].lower()))
-    return found
-
-
-def transistors(parts, cell, path):
-    for name, model in parts.get(cell, []):
-        if model in parts:
-            yield from transistors(parts, model, f"{path}.{name}")
-        elif re.fullmatch(r"sg13_lv_[np]mos", model):
-            element = name if name.startswith("x") else "x" + name
-            yield f"{path}.{element}", model
 
 
 def deck(threshold, devices):
@@ -48,8 +20,10 @@ def deck(threshold, devices):
 
 
 def run(folder):
-    parts = subcircuits([os.environ["SIGNOFF_NETLIST"], ROOT / "spice" / "clasp_core.spice", ROOT / "spice" / "clasp_buffer.spice"])
-    devices = list(transistors(parts, "clasp_buffer", "xdut"))
+    # gate capacitors, with drain and source on one net, have no margin to keep
+    found = [(path, nets, model) for path, nets, model in buffer_devices() if re.fullmatch(r"sg13_lv_[np]mos", model)]
+    capacitors = {path for path, nets, model in found if nets[0] == nets[2]}
+    devices = [(path, model) for path, nets, model in found]
     if not devices:
         raise MeasureError("no transistor found under clasp_buffer")
     threshold = float(os.environ.get("SIGNOFF_VTHR", "0.275"))
@@ -61,7 +35,7 @@ def run(folder):
         vds, vdss, ids, gm, gds = need(values, *(f"{device}[{part}]" for part in ("vds", "vdss", "ids", "gm", "gds")))
         margin = abs(vds) - abs(vdss)
         # switches and logic sit in triode by design, so only the analog devices count
-        if re.match(r"xdut\.(xbias|xcore|xtrim\.x(u|c|mr))", path):
+        if re.match(r"xdut\.(xbias|xcore|xtrim\.x(u|c|mr))", path) and path not in capacitors:
             worst = min(worst, margin)
         rows.append((path[5:], model[7:], abs(vds), abs(vdss), margin, abs(ids), gm, gds))
 

@@ -20,8 +20,11 @@ def loop(folder, arguments):
 
     # a circuit with no buffer pole still has a loop gain worth judging, so only the
     # buffer figures are left out, and their row fails as unmeasured
+    # below the fold_a booster's bandwidth the phase of v(fold_a)/v(line) wanders through 180 deg,
+    # so the fall through 45 deg is sought from a decade below the unity-gain frequency up
+    band = pole[:, 0] >= ugb / 10
     try:
-        buffer_pole = measure.phase_fall_frequency(pole[:, 0], response, 45.0)
+        buffer_pole = measure.phase_fall_frequency(pole[band, 0], response[band], 45.0)
     except measure.MeasureError as error:
         print(f"clasp.post loop: no buffer pole: {error}", file=sys.stderr)
         return figures

@@ -15,19 +15,23 @@ Xwire_fa fold_a vss cparasitic c=20f
 Xwire_fb fold_b vss cparasitic c=20f
 
 * folded cascodes
-XMcasc_a gp boost fold_a vss sg13_lv_nmos w=4u l=0.4u m=10 ; 60 uA near weak inversion for a high gms
-XMcasc_b mirror vcn fold_b vss sg13_lv_nmos w=4u l=0.4u m=10 ; 60 uA near weak inversion for a high gms
+XMcasc_a gp boost fold_a vss sg13_lv_nmos w=4u l=0.3u m=10 ; 60 uA near weak inversion for a high gms
+XMcasc_b mirror vcn fold_b vss sg13_lv_nmos w=4u l=0.3u m=10 ; 60 uA near weak inversion for a high gms
 
 * fold_a booster, holds fold_a at fold_b
 * The regulated cascode raises the resistance below gp by the booster gain, for the dc loop
-* gain. Its pmos pair runs in strong inversion, so that its tail leaves the output room to
-* reach the cascode gate at ss_cold.
-XMboost_tail boost_tail vbp vdd vdd sg13_lv_pmos w=4u l=2u m=2 ; 4 uA, two tail units
-XMboost_ref boost_mirror fold_b boost_tail boost_tail sg13_lv_pmos w=1u l=1u ; source-gate near 0.6 V at ss_cold
-XMboost_in boost fold_a boost_tail boost_tail sg13_lv_pmos w=1u l=1u ; source-gate near 0.6 V at ss_cold
-XMboost_diode boost_mirror boost_mirror vss vss sg13_lv_nmos w=1u l=2u
-XMboost_load boost boost_mirror vss vss sg13_lv_nmos w=1u l=2u
-XMboost_hold vss boost vss vss sg13_lv_nmos w=6u l=6u ; gate capacitance holds the cascode gate above the booster's bandwidth
+* gain. Pmos followers lift both folding nodes to an nmos pair, so that the booster output
+* reaches the cascode gate at ss_cold, 1.08 V.
+XMshift_src_a shift_a vbp vdd vdd sg13_lv_pmos w=4u l=2u ; 2 uA, one tail unit
+XMshift_src_b shift_b vbp vdd vdd sg13_lv_pmos w=4u l=2u ; 2 uA, one tail unit
+XMshift_a vss fold_a shift_a shift_a sg13_lv_pmos w=4u l=1u ; weak inversion, about 0.45 V up at ss_cold
+XMshift_b vss fold_b shift_b shift_b sg13_lv_pmos w=4u l=1u ; weak inversion, about 0.45 V up at ss_cold
+XMboost_tail boost_tail vbn vss vss sg13_lv_nmos w=2.4u l=3u ; 4 uA, 0.4 of a sink unit
+XMboost_in boost shift_a boost_tail vss sg13_lv_nmos w=0.5u l=1u ; moderate inversion, keeps the tail above the sink's vdsat at ff_hot
+XMboost_ref boost_mirror shift_b boost_tail vss sg13_lv_nmos w=0.5u l=1u ; moderate inversion, keeps the tail above the sink's vdsat at ff_hot
+XMboost_diode boost_mirror boost_mirror vdd vdd sg13_lv_pmos w=2u l=1u
+XMboost_load boost boost_mirror vdd vdd sg13_lv_pmos w=2u l=1u
+XMboost_cap vss boost vss vss sg13_lv_nmos w=6u l=6u ; gate capacitance holds the cascode gate above the booster's bandwidth
 
 * low-voltage cascode mirror
 XMmir_b mir_b mirror vdd vdd sg13_lv_pmos w=80u l=2u ng=16 ; 60 uA at gm/id near 10

@@ -228,3 +228,26 @@ def test_missing_buffer_pole_leaves_only_its_figures_out(tmp_path, capsys, monke
     names = [line.split(" = ")[0] for line in printed.out.splitlines()]
     assert names == ["ugb_mhz", "pm_deg", "dc_gain_db"]
     assert "no buffer pole" in printed.err
+
+
+def test_buffer_pole_read_above_the_booster_band(tmp_path, capsys, monkeypatch):
+    # a boosted fold_a: the admittance gms*(1 + A/(1 + s/wb)) turns the low-frequency phase past 180 deg
+    WRITERS["loop"](tmp_path)
+    frequency = frequencies(stop=1e10)
+    s = 2j * np.pi * frequency
+    gms, compensation, fold = POLE
+    admittance = gms * (1 + 50 / (1 + s / (2 * np.pi * 0.3e6)))
+    response = s * compensation / (admittance + s * (compensation + fold))
+    write_wrdata(tmp_path / "loop_pole.txt", ["frequency", "v(fold_a)", "v(fold_a)", "v(line)", "v(line)"],
+                 [frequency, response.real, response.imag, np.ones_like(frequency), np.zeros_like(frequency)])
+
+    fine = np.logspace(7, 9.5, 200001)
+    s = 2j * np.pi * fine
+    fine_response = s * compensation / (gms * (1 + 50 / (1 + s / (2 * np.pi * 0.3e6))) + s * (compensation + fold))
+    pole = fine[np.flatnonzero(np.degrees(np.angle(fine_response)) <= 45)[0]]
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["loop"]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["buffer_pole_mhz"] == pytest.approx(pole / 1e6, rel=0.01)
+    assert printed["buffer_ratio"] == pytest.approx(pole / two_pole_crossover(*GAIN)[0], rel=0.01)

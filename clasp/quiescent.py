@@ -1,0 +1,45 @@
+import os
+import sys
+from pathlib import Path
+
+from clasp.measure import MeasureError
+from clasp.ngspice import buffer_devices, circuit, held_pins, need, simulate
+from clasp.waves import print_figures
+
+
+def output_nmos(devices):
+    """Paths of the output nmos fingers: drain on the line, source on vss, under the core."""
+    found = [path for path, nets, model in devices
+             if model == "sg13_lv_nmos" and path.startswith("xdut.xcore.") and nets[0] == "line" and nets[2] == "vss"]
+    if not found:
+        raise MeasureError("no nmos of clasp_core has its drain on the line and its source on vss")
+    return found
+
+
+def run(folder):
+    fingers = output_nmos(buffer_devices())
+    threshold = float(os.environ.get("SIGNOFF_VTHR", "0.275"))
+
+    # a transient, not an operating point, so that a bias stuck at zero can't pass
+    probes = [f"@n.{path}.nsg13_lv_nmos[ids]" for path in fingers]
+    lines = [circuit(f"vthr thr_src 0 {threshold}"), *held_pins(), ".control", "save " + " ".join(probes), "tran 2n 6u"]
+    lines += [f"let finger{i} = {probe}" for i, probe in enumerate(probes)]
+    lines.append("let iq = " + " + ".join(f"finger{i}" for i in range(len(probes))))
+    lines += ["meas tran iq_avg avg iq from=5u to=6u", "print iq_avg", ".endc", ".end"]
+    values = simulate(folder, "quiescent", "\n".join(lines) + "\n")
+    (current,) = need(values, "iq_avg")
+    return {"iq_ua": current * 1e6, "output_fingers": len(fingers)}
+
+
+def main():
+    try:
+        figures = run(Path(os.environ["SIGNOFF_DIR"]))
+    except (KeyError, MeasureError, OSError) as error:
+        print(f"clasp.quiescent: {error!r}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
