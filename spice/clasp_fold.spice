@@ -24,11 +24,11 @@ XMcasc_b mirror vcn fold_b vss sg13_lv_nmos w=4u l=0.3u m=10 ; 60 uA near weak i
 * reaches the cascode gate at ss_cold, 1.08 V.
 XMshift_src_a shift_a vbp vdd vdd sg13_lv_pmos w=4u l=2u ; 2 uA, one tail unit
 XMshift_src_b shift_b vbp vdd vdd sg13_lv_pmos w=4u l=2u ; 2 uA, one tail unit
-XMshift_a vss fold_a shift_a shift_a sg13_lv_pmos w=4u l=1u ; weak inversion, about 0.45 V up at ss_cold
-XMshift_b vss fold_b shift_b shift_b sg13_lv_pmos w=4u l=1u ; weak inversion, about 0.45 V up at ss_cold
+XMshift_a vss fold_a shift_a shift_a sg13_lv_pmos w=16u l=0.5u ; deep weak inversion, about 0.4 V up at ss_cold
+XMshift_b vss fold_b shift_b shift_b sg13_lv_pmos w=16u l=0.5u ; deep weak inversion, about 0.4 V up at ss_cold
 XMboost_tail boost_tail vbn vss vss sg13_lv_nmos w=2.4u l=3u ; 4 uA, 0.4 of a sink unit
-XMboost_in boost shift_a boost_tail vss sg13_lv_nmos w=0.5u l=1u ; moderate inversion, keeps the tail above the sink's vdsat at ff_hot
-XMboost_ref boost_mirror shift_b boost_tail vss sg13_lv_nmos w=0.5u l=1u ; moderate inversion, keeps the tail above the sink's vdsat at ff_hot
+XMboost_in boost shift_a boost_tail vss sg13_lv_nmos w=8u l=2u ; weak inversion and long, gm over gds near 250, so that the diode side moving with vdd leaves little error
+XMboost_ref boost_mirror shift_b boost_tail vss sg13_lv_nmos w=8u l=2u ; weak inversion and long, gm over gds near 250, so that the diode side moving with vdd leaves little error
 XMboost_diode boost_mirror boost_mirror vdd vdd sg13_lv_pmos w=2u l=1u
 XMboost_load boost boost_mirror vdd vdd sg13_lv_pmos w=2u l=1u
 XMboost_cap vss boost vss vss sg13_lv_nmos w=6u l=6u ; gate capacitance holds the cascode gate above the booster's bandwidth
