@@ -15,12 +15,16 @@ def loop(folder, arguments):
 
     pole = waves.read(folder / "loop_pole.txt", 5)
     response = measure.ratio(waves.complex_column(pole, 1), waves.complex_column(pole, 3), "v(line)")
-    figures = {"ugb_mhz": ugb / 1e6, "pm_deg": margin}
+    figures = {"ugb_mhz": ugb / 1e6, "pm_deg": margin,
+               "dc_gain_db": measure.low_frequency_gain_db(frequency, loop_gain)}
 
     # a circuit with no buffer pole still has a loop gain worth judging, so only the
     # buffer figures are left out, and their row fails as unmeasured
+    # below the fold_a booster's bandwidth the phase of v(fold_a)/v(line) wanders through 180 deg,
+    # so the fall through 45 deg is sought from a decade below the unity-gain frequency up
+    band = pole[:, 0] >= ugb / 10
     try:
-        buffer_pole = measure.phase_fall_frequency(pole[:, 0], response, 45.0)
+        buffer_pole = measure.phase_fall_frequency(pole[band, 0], response[band], 45.0)
     except measure.MeasureError as error:
         print(f"clasp.post loop: no buffer pole: {error}", file=sys.stderr)
         return figures
