@@ -128,14 +128,18 @@ class Group:
         self.x0, self.x1 = x, cursor - gap
 
         self.track = {}
+        span = max(finger, len(tracks))
         for number, net in enumerate(tracks):
-            level = y + finger * (number + 0.5) / len(tracks)
+            level = y + span * (number + 0.5) / len(tracks)
             if net is None:
                 continue
             self.track[net] = level
             wire("m2", self.x0 - 0.3, level, self.x1 + 0.3, level, width)
         for unit, left, right, strips, gates in self.placed:
+            assert span == finger or unit.side == "below"
             for number, (x0, x1) in enumerate(strips):
+                if span > finger:
+                    rect("m1", x0, y + finger - 0.01, x1, y + span)
                 net = unit.odd if number % 2 else unit.even
                 xc, yc = (x0 + x1) / 2, self.track[net]
                 rect("m1", xc - 0.105, yc - 0.145, xc + 0.105, yc + 0.145)
@@ -154,7 +158,7 @@ class Group:
                 self.bus[net] = (level, start + 0.2, end - 0.2)
         if kind == "pmos":
             rect("psd", self.x0 - 0.18, y - 0.3, self.x1 + 0.18, y + finger + 0.3)
-        self.bottom, self.top = y - 0.6, y + finger + 0.6
+        self.bottom, self.top = y - 0.6, y + span + 0.6
 
     def bus_level(self, side):
         return self.y - 0.38 if side == "below" else self.y + self.finger + 0.38
@@ -211,24 +215,34 @@ def resistor(x, y, segments, length, pitch=0.8):
 SINK = {"A": Unit(1, "vbn", "vss", "fold_a"), "B": Unit(1, "vbn", "vss", "fold_b"), "d": dummy("vss")}
 PAIR = {"A": Unit(3, "inp", "tail", "fold_a"), "B": Unit(3, "inn", "tail", "fold_b", "above"), "d": dummy("tail")}
 TAIL = {"T": Unit(9, "vbp", "vdd", "tail")}
-# both cascodes keep their source on the inner strips, which holds the folding nodes' capacitance down
+# the cascode sources sit on the inner strips, which keeps the folding nodes small
 CASCODE_B = {"C": Unit(10, "vcn", "mirror", "fold_b")}
-CASCODE_A = {"C": Unit(10, "vcn", "gp", "fold_a")}
+CASCODE_A = {"C": Unit(10, "boost", "gp", "fold_a")}
 MIRROR = {"A": Unit(2, "mirror", "vdd", "mir_a"), "B": Unit(2, "mirror", "vdd", "mir_b"), "d": dummy("vdd")}
 MIRROR_CASCODE_B = {"C": Unit(36, "vcp", "mir_b", "mirror")}
 MIRROR_CASCODE_A = {"C": Unit(36, "vcp", "mir_a", "gp")}
-# the replica is one finger of the output nmos, drawn beside it with the same length and width
-OUTPUT_N = {"O": Unit(15, "gn", "vss", "line"), "R": Unit(1, "irep", "vss", "rep_d", "above"), "d": dummy("vss")}
-REPLICA_DIODE = {"X": Unit(8, "irep", "irep", "rep_d")}
+
+BOOST_CAP = {"K": Unit(1, "boost", "vss", "vss")}
+BOOST_TAIL = {"T": Unit(1, "vbn", "vss", "boost_tail")}
+BOOST_PAIR = {"A": Unit(1, "shift_a", "boost_tail", "boost"), "B": Unit(1, "shift_b", "boost_tail", "boost_mirror", "above")}
+BOOST_LOAD = {"D": Unit(1, "boost_mirror", "vdd", "boost_mirror"), "L": Unit(1, "boost_mirror", "vdd", "boost")}
+SHIFT_SOURCE = {"a": Unit(1, "vbp", "vdd", "shift_a"), "b": Unit(1, "vbp", "vdd", "shift_b")}
+SHIFT_A = {"S": Unit(4, "fold_a", "shift_a", "vss")}
+SHIFT_B = {"S": Unit(4, "fold_b", "shift_b", "vss")}
+
+# the replica is one more finger of the output nmos, drawn beside it
+OUTPUT_N = {"O": Unit(15, "gn", "vss", "line"), "R": Unit(1, "rep_gate", "vss", "rep_drain", "above"), "d": dummy("vss")}
 OUTPUT_P = {"P": Unit(8, "gp", "vdd", "line")}
+REPLICA_CASCODE = {"C": Unit(6, "vcp", "irep", "rep_drain")}
+HOLD_LOAD = {"D": Unit(1, "hold_mirror", "vss", "hold_mirror"), "L": Unit(1, "hold_mirror", "vss", "rep_gate")}
+HOLD_CAP = {"K": Unit(1, "rep_gate", "vss", "vss")}
+HOLD_PAIR = {"D": Unit(1, "rep_drain", "hold_tail", "hold_mirror"), "L": Unit(1, "line", "hold_tail", "rep_gate", "above")}
+HOLD_TAIL = {"T": Unit(1, "vbp", "vdd", "hold_tail")}
 
 # fold stage, left
 
 sinks_1 = Group("nmos", 0.6, 2.5, 3.0, 6.0, "dABABABAd", SINK, ["vss", "fold_b", "fold_a"])
 sinks_2 = Group("nmos", 0.6, 10.0, 3.0, 6.0, "dBABABABd", SINK, ["vss", "fold_a", "fold_b"])
-cascode_b = Group("nmos", sinks_1.x1 + 1.5, 2.5, 0.4, 4.0, "C", CASCODE_B, ["mirror", "fold_b"])
-cascode_a = Group("nmos", sinks_2.x1 + 1.5, 10.0, 0.4, 4.0, "C", CASCODE_A, ["gp", "fold_a"])
-middle_rail = tap("ptap1", 0.3, 16.9, 50.0)
 
 pair_rail = tap("ntap1", 0.6, 19.3, 11.0, vertical=True)
 pair_1 = Group("pmos", 2.6, 20.0, 0.5, 4.0, "dABd", PAIR, ["tail", "fold_a", "fold_b"])
@@ -243,29 +257,61 @@ mirror_cascode_b = Group("pmos", 0.6, 45.9, 0.3, 4.4, "C", MIRROR_CASCODE_B, ["m
 mirror_cascode_a = Group("pmos", mirror_cascode_b.x1 + 1.5, 45.9, 0.3, 4.4, "C", MIRROR_CASCODE_A, ["mir_a", "gp"])
 pmos_right = max(mirror_2.x1, mirror_cascode_a.x1)
 top_rail = tap("ntap1", 0.6, 51.0, pmos_right - 0.6)
+
+# cascodes and the fold_a booster, in the middle of the fold stage
+
+cascode_b = Group("nmos", sinks_1.x1 + 1.5, 2.5, 0.3, 4.0, "C", CASCODE_B, ["mirror", "fold_b"])
+boost_cap = Group("nmos", cascode_b.x1 + 1.5, 2.5, 6.0, 6.0, "K", BOOST_CAP, ["vss"])
+boost_tail = Group("nmos", boost_cap.x1 + 1.5, 2.5, 3.0, 2.4, "T", BOOST_TAIL, ["vss", "boost_tail"])
+cascode_a = Group("nmos", sinks_2.x1 + 1.5, 10.0, 0.3, 4.0, "C", CASCODE_A, ["gp", "fold_a"])
+boost_pair = Group("nmos", cascode_a.x1 + 1.5, 10.0, 2.0, 4.0, "ABBA", BOOST_PAIR, ["boost_tail", "boost", "boost_mirror"])
+nmos_right = max(boost_tail.x1, boost_pair.x1)
+middle_rail = tap("ptap1", 0.3, 16.9, nmos_right + 0.5)
+
+# each follower sits in its own well, tied to its source, with the tie on the far side from the other
+shift_a_rail = tap("ntap1", boost_pair.x0, 19.4, 10.0, vertical=True)
+shift_a = Group("pmos", boost_pair.x0 + 1.6, 20.0, 0.5, 4.0, "S", SHIFT_A, ["shift_a", "vss"])
+rect("nwell", boost_pair.x0 - 0.6, 18.8, shift_a.x1 + 0.5, 30.3)
+shift_b = Group("pmos", shift_a.x1 + 2.9, 20.0, 0.5, 4.0, "S", SHIFT_B, ["shift_b", "vss"])
+shift_b_rail = tap("ntap1", shift_b.x1 + 0.8, 19.4, 10.0, vertical=True)
+rect("nwell", shift_b.x0 - 0.6, 18.8, shift_b.x1 + 2.3, 30.3)
+
+shift_source = Group("pmos", pmos_right + 1.6, 34.0, 2.0, 4.0, "ab", SHIFT_SOURCE, ["vdd", "shift_a", "shift_b"])
+boost_load = Group("pmos", shift_source.x1 + 1.5, 34.0, 1.0, 2.0, "DL", BOOST_LOAD, ["vdd", "boost_mirror", "boost"])
 rect("nwell", 15.9, 19.2, tail.x1 + 0.6, 33.0)
 rect("nwell", 0.2, 32.9, pmos_right + 0.6, 52.3)
+booster_rail = tap("ntap1", shift_source.x0, 38.9, boost_load.x1 - shift_source.x0)
+rect("nwell", pmos_right, 33.3, boost_load.x1 + 0.6, 40.6)
 
-# capacitors, middle
+# capacitors
 
 CAP = 25.8
-cap_x = pmos_right + 2.6
+cap_x = max(nmos_right, shift_b.x1 + 2.3, boost_load.x1 + 0.6) + 2.6
 capacitor(cap_x, 0.6, CAP)
 capacitor(cap_x, 28.4, CAP)
 
-# output stage, right
+# output stage and replica, right
 
 right = cap_x + CAP + 1.5
-output_n = Group("nmos", right, 2.5, 0.2, 3.0, "dORd", OUTPUT_N, ["vss", "line", "rep_d"])
-replica_diode = Group("nmos", right, 7.3, 1.0, 5.0, "X", REPLICA_DIODE, ["rep_d", "irep"])
-right_rail = tap("ptap1", right, 12.7, 16.0)
-rq_gn, rq_irep = resistor(right + 0.7, 15.0, 10, 17.0)
-output_p = Group("pmos", right + 0.7, 45.0, 0.2, 4.5, "P", OUTPUT_P, ["line", "vdd"])
-output_rail = tap("ntap1", right + 0.2, 50.3, 6.0)
-rect("nwell", right - 0.1, 44.4, right + 6.7, 51.6)
-bottom_rail = tap("ptap1", 0.3, 0.0, right + 15.7)
+output_n = Group("nmos", right, 2.5, 0.2, 3.0, "dORd", OUTPUT_N, ["vss", "line", "rep_drain"])
+hold_load = Group("nmos", right, 7.5, 2.0, 1.0, "DL", HOLD_LOAD, ["vss", "hold_mirror", "rep_gate"])
+hold_cap = Group("nmos", right + 6.6, 7.5, 8.0, 8.0, "K", HOLD_CAP, ["vss"])
+right_rail = tap("ptap1", right, 16.5, 16.5)
+rq_gn, rq_rep_gate = resistor(right + 0.7, 18.6, 10, 17.0)
 
-# wiring: Metal2 runs along the groups, Metal3 climbs between them
+hold_pair = Group("pmos", right + 10.1, 20.0, 1.0, 4.0, "DL", HOLD_PAIR, ["hold_tail", "hold_mirror", "rep_gate"])
+hold_rail = tap("ntap1", hold_pair.x1 + 0.8, 19.4, 6.0, vertical=True)
+rect("nwell", hold_pair.x0 - 0.6, 18.8, hold_pair.x1 + 2.3, 25.9)
+
+output_p = Group("pmos", right + 0.7, 38.0, 0.25, 4.5, "P", OUTPUT_P, ["line", "vdd"])
+replica_cascode = Group("pmos", output_p.x1 + 1.5, 38.0, 0.3, 4.4, "C", REPLICA_CASCODE, ["irep", "rep_drain"])
+hold_tail = Group("pmos", replica_cascode.x1 + 1.5, 38.0, 2.0, 4.0, "T", HOLD_TAIL, ["vdd", "hold_tail"])
+output_rail = tap("ntap1", right + 0.5, 43.2, hold_tail.x1 - right)
+rect("nwell", right + 0.1, 37.3, hold_tail.x1 + 0.6, 44.7)
+bottom_rail = tap("ptap1", 0.3, 0.0, hold_tail.x1 + 0.3)
+
+# wiring: Metal2 runs along the groups, Metal3 climbs between them, Metal4 crosses
+
 
 def landed(x, y, low, high):
     """Via stack that also puts a pad on the lowest metal, for ends of narrow wires."""
@@ -274,6 +320,9 @@ def landed(x, y, low, high):
     return (x, y, high)
 
 
+vdd_top, vbp_top, vcp_top = 56.0, 57.2, 58.4
+
+# fold stage
 wire("m2", sinks_1.x1, sinks_1.track["fold_b"], cascode_b.x0, cascode_b.track["fold_b"])
 wire("m2", sinks_2.x1, sinks_2.track["fold_a"], cascode_a.x0, cascode_a.track["fold_a"])
 join("m3", [sinks_1.at("fold_a", 6.4), sinks_2.at("fold_a", 6.4), pair_1.at("fold_a", 6.4), pair_2.at("fold_a", 6.4)])
@@ -283,51 +332,91 @@ join("m3", [pair_1.at("inn", 9.6), pair_2.at("inn", 9.6)])
 for level in (pair_1.track["tail"], pair_2.track["tail"]):
     wire("m2", pair_rail, level, pair_1.x0, level)
 wire("m2", pair_1.x1, pair_1.track["tail"], tail.x0, tail.track["tail"])
-join("m3", [sinks_1.at("vbn", 20.0), sinks_2.at("vbn", 20.0)])
+join("m3", [(20.0, 1.2, "m4"), sinks_1.at("vbn", 20.0), sinks_2.at("vbn", 20.0)])
 join("m3", [(30.0, bottom_rail, "m2"), sinks_1.at("vss", 30.0), sinks_2.at("vss", 30.0), (30.0, middle_rail, "m2")])
-join("m3", [cascode_b.at("vcn", 44.0), cascode_a.at("vcn", 44.0)])
-join("m3", [cascode_b.at("mirror", 41.5), mirror_1.at("mirror", 41.5), mirror_2.at("mirror", 41.5)])
 join("m3", [mirror_2.at("mirror", 20.0), mirror_cascode_b.at("mirror", 20.0)])
-join("m3", [cascode_a.at("gp", 46.5), mirror_cascode_a.at("gp", 46.5)])
 join("m3", [mirror_1.at("mir_b", 10.0), mirror_2.at("mir_b", 10.0), mirror_cascode_b.at("mir_b", 10.0)])
 join("m3", [mirror_1.at("mir_a", 35.0), mirror_2.at("mir_a", 35.0), mirror_cascode_a.at("mir_a", 35.0)])
 join("m2", [mirror_cascode_b.at("vcp", 24.5), mirror_cascode_a.at("vcp", 27.5)])
-vdd_top = 56.0
 join("m3", [tail.at("vdd", 30.0), (30.0, tail_rail, "m2"), mirror_1.at("vdd", 30.0), mirror_2.at("vdd", 30.0),
-            (30.0, top_rail, "m2"), (30.0, vdd_top, "m3")])
-via(27.0, tail.bus["vbp"][0], "m1", "m3")
+            (30.0, top_rail, "m2"), (30.0, vdd_top, "m4")])
+join("m3", [tail.at("vbp", 25.0), (25.0, vbp_top, "m4")])
+join("m3", [(27.0, mirror_cascode_b.bus["vcp"][0], "m2"), (27.0, vcp_top, "m4")])
 
-fold_a_via = cap_x - 2.0
-wire("m2", cascode_a.x1, cascode_a.track["fold_a"], fold_a_via, cascode_a.track["fold_a"])
-via(fold_a_via, cascode_a.track["fold_a"], "m2", "m5")
-top_plate(cap_x, 0.6, CAP, fold_a_via, cascode_a.track["fold_a"])
+# cascodes and booster
+x = cascode_b.x0
+join("m3", [cascode_b.at("mirror", x + 0.5), mirror_1.at("mirror", x + 0.5), mirror_2.at("mirror", x + 0.5)])
+via(x + 3.0, cascode_b.bus["vcn"][0], "m1", "m3")
+join("m3", [cascode_a.at("gp", x + 6.5), mirror_cascode_a.at("gp", x + 6.5)])
+join("m4", [cascode_a.at("fold_a", x + 5.0), (cap_x - 2.0, cascode_a.track["fold_a"], "tm1")])
+top_plate(cap_x, 0.6, CAP, cap_x - 2.0, cascode_a.track["fold_a"])
+join("m3", [(x + 11.5, cascode_a.track["fold_a"], "m4"), shift_a.at("fold_a", x + 11.5)])
+join("m4", [cascode_b.at("fold_b", x + 5.0), (x + 18.0, cascode_b.track["fold_b"], "m3")])
+join("m3", [(x + 18.0, cascode_b.track["fold_b"], "m4"), shift_b.at("fold_b", x + 18.0)])
+join("m2", [cascode_a.at("boost", x + 6.0), (x + 9.5, cascode_a.bus["boost"][0], "m3")])
+join("m3", [boost_cap.at("boost", x + 9.5), (x + 9.5, cascode_a.bus["boost"][0], "m3"), boost_pair.at("boost", x + 9.5),
+            (x + 9.5, 32.2, "m4")])
+join("m4", [(x + 9.5, 32.2, "m3"), (x + 22.6, 32.2, "m3")])
+join("m3", [(x + 22.6, 32.2, "m4"), boost_load.at("boost", x + 22.6)])
+join("m3", [boost_pair.at("boost_mirror", x + 21.2), (x + 21.2, boost_load.bus["boost_mirror"][0], "m1"),
+            boost_load.at("boost_mirror", x + 21.2)])
+join("m3", [boost_tail.at("boost_tail", x + 19.5), boost_pair.at("boost_tail", x + 19.5)])
+join("m3", [boost_pair.at("shift_a", x + 13.5), shift_a.at("shift_a", x + 13.5), shift_source.at("shift_a", x + 13.5)])
+join("m3", [boost_pair.at("shift_b", x + 17.0), shift_b.at("shift_b", x + 17.0), shift_source.at("shift_b", x + 17.0)])
+wire("m2", shift_a_rail, shift_a.track["shift_a"], shift_a.x0, shift_a.track["shift_a"])
+wire("m2", shift_b.x1, shift_b.track["shift_b"], shift_b_rail, shift_b.track["shift_b"])
+join("m3", [(x + 10.5, middle_rail, "m2"), shift_a.at("vss", x + 10.5)])
+join("m3", [(x + 20.2, middle_rail, "m2"), shift_b.at("vss", x + 20.2)])
+join("m3", [(x + 14.5, bottom_rail, "m2"), boost_cap.at("vss", x + 14.5)])
+join("m3", [(x + 20.3, bottom_rail, "m2"), boost_tail.at("vss", x + 20.3)])
+join("m4", [(20.0, 1.2, "m3"), (x + 18.7, 1.2, "m3")])
+join("m3", [(x + 18.7, 1.2, "m4"), boost_tail.at("vbn", x + 18.7)])
+join("m3", [shift_source.at("vbp", x + 15.0), (x + 15.0, vbp_top, "m4")])
+join("m3", [shift_source.at("vdd", x + 18.5), (x + 18.5, booster_rail, "m2"), (x + 18.5, vdd_top, "m4")])
+join("m3", [boost_load.at("vdd", x + 24.2), (x + 24.2, booster_rail, "m2"), (x + 24.2, vdd_top, "m4")])
 join("m5", [(mirror_cascode_a.x1, mirror_cascode_a.track["gp"], "m2"), (cap_x, mirror_cascode_a.track["gp"], "m5")])
 
-gn_x, line_x, vdd_x, rep_d_x, irep_x, vss_x = (right + offset for offset in (2.2, 3.7, 5.2, 7.7, 10.2, 12.7))
+# output stage and replica
+gn_x, line_x, hold_mirror_x, rep_gate_x, rep_drain_x = (right + offset for offset in (2.2, 3.7, 5.0, 9.0, 10.5))
 gn_y = 35.0
-join("m3", [output_n.at("gn", gn_x), (gn_x, gn_y, "m3")])
+join("m3", [output_n.at("gn", gn_x), (gn_x, gn_y, "m5")])
 join("m3", [landed(*rq_gn, "m1", "m3"), (gn_x, rq_gn[1], "m3")])
-via(gn_x, gn_y, "m3", "m5")
 top_plate(cap_x, 28.4, CAP, gn_x, gn_y)
-join("m3", [output_n.at("irep", irep_x), (irep_x, replica_diode.bus["irep"][0], "m1"),
-            replica_diode.at("irep", irep_x), (irep_x, rq_irep[1], "m3")])
-join("m3", [landed(*rq_irep, "m1", "m3"), (irep_x, rq_irep[1], "m3")])
-join("m3", [output_n.at("rep_d", rep_d_x), replica_diode.at("rep_d", rep_d_x)])
-join("m3", [(vss_x, bottom_rail, "m2"), output_n.at("vss", vss_x), (vss_x, right_rail, "m2")])
-join("m3", [output_n.at("line", line_x), output_p.at("line", line_x)])
 join("m5", [(cap_x + CAP, output_n.track["line"], "m5"), (line_x, output_n.track["line"], "m3")])
+join("m3", [output_n.at("line", line_x), (line_x, hold_pair.bus["line"][0], "m4"), output_p.at("line", line_x)])
+join("m4", [(line_x, hold_pair.bus["line"][0], "m3"), hold_pair.at("line", right + 12.5)])
 join("m5", [(cap_x + CAP, output_p.bus["gp"][0], "m5"), output_p.at("gp", gn_x + 0.5)])
-join("m3", [output_p.at("vdd", vdd_x), (vdd_x, output_rail, "m2"), (vdd_x, vdd_top, "m3")])
-join("m4", [(30.0, vdd_top, "m3"), (vdd_x, vdd_top, "m3")])
+join("m3", [output_n.at("rep_gate", rep_gate_x), hold_cap.at("rep_gate", rep_gate_x), (rep_gate_x, hold_load.track["rep_gate"], "m2"),
+            (rep_gate_x, rq_rep_gate[1], "m3"), (rep_gate_x, hold_pair.track["rep_gate"], "m2")])
+wire("m2", hold_load.x1, hold_load.track["rep_gate"], rep_gate_x, hold_load.track["rep_gate"])
+wire("m2", rep_gate_x, hold_pair.track["rep_gate"], hold_pair.x0, hold_pair.track["rep_gate"])
+join("m3", [landed(*rq_rep_gate, "m1", "m3"), (rep_gate_x, rq_rep_gate[1], "m3")])
+join("m3", [output_n.at("rep_drain", rep_drain_x), hold_pair.at("rep_drain", rep_drain_x), replica_cascode.at("rep_drain", rep_drain_x)])
+join("m3", [(hold_mirror_x, hold_load.bus["hold_mirror"][0], "m1"), hold_load.at("hold_mirror", hold_mirror_x),
+            (hold_mirror_x, hold_pair.track["hold_mirror"], "m2")])
+wire("m2", hold_mirror_x, hold_pair.track["hold_mirror"], hold_pair.x0, hold_pair.track["hold_mirror"])
+wire("m2", hold_pair.x1, hold_pair.track["hold_tail"], hold_rail, hold_pair.track["hold_tail"])
+join("m3", [hold_pair.at("hold_tail", right + 14.0), hold_tail.at("hold_tail", right + 14.0)])
+join("m3", [(right + 0.5, bottom_rail, "m2"), output_n.at("vss", right + 0.5), hold_load.at("vss", right + 0.5),
+            (right + 0.5, right_rail, "m2")])
+join("m3", [(right + 13.4, bottom_rail, "m2"), output_n.at("vss", right + 13.4), hold_cap.at("vss", right + 13.4),
+            (right + 13.4, right_rail, "m2")])
+join("m3", [output_p.at("vdd", right + 5.5), (right + 5.5, output_rail, "m2"), (right + 5.5, vdd_top, "m4")])
+join("m3", [hold_tail.at("vdd", right + 15.8), (right + 15.8, output_rail, "m2")])
+join("m3", [replica_cascode.at("vcp", right + 11.4), (right + 11.4, vcp_top, "m4")])
+join("m3", [hold_tail.at("vbp", right + 14.8), (right + 14.8, vbp_top, "m4")])
+via(right + 8.0, replica_cascode.track["irep"], "m2", "m3")
+for level, start in ((vdd_top, 30.0), (vbp_top, 25.0), (vcp_top, 27.0)):
+    join("m4", [(start, level, "m3"), (right + 15.8, level, "m4")])
 
 # ports
 
-for net, x, y, metal in [("vdd", 60.0, vdd_top, "m4"), ("vss", 45.0, bottom_rail, "m2"), ("inp", 5.0, 22.0, "m3"),
+for net, x, y, metal in [("vdd", cap_x, vdd_top, "m4"), ("vss", 45.0, bottom_rail, "m2"), ("inp", 5.0, 22.0, "m3"),
                          ("inn", 9.6, 27.0, "m3"), ("line", right, output_n.track["line"], "m5"),
-                         ("fold_a", fold_a_via - 1.0, cascode_a.track["fold_a"], "m2"), ("fold_b", 7.8, 18.5, "m3"),
-                         ("gp", right, output_p.bus["gp"][0], "m5"), ("vbn", 20.0, 6.0, "m3"), ("vcn", 44.0, 6.0, "m3"),
-                         ("vbp", 27.0, tail.bus["vbp"][0], "m3"), ("vcp", 25.7, mirror_cascode_b.bus["vcp"][0], "m2"),
-                         ("irep", irep_x, 10.0, "m3")]:
+                         ("fold_a", cap_x - 3.0, cascode_a.track["fold_a"], "m4"), ("fold_b", 7.8, 18.5, "m3"),
+                         ("gp", right, output_p.bus["gp"][0], "m5"), ("vbn", 20.0, 6.0, "m3"),
+                         ("vcn", cascode_b.x0 + 3.0, cascode_b.bus["vcn"][0], "m3"), ("vbp", cap_x, vbp_top, "m4"),
+                         ("vcp", cap_x, vcp_top, "m4"), ("irep", right + 8.0, replica_cascode.track["irep"], "m3")]:
     label(net, x, y, metal)
 
 layout.write(GDS)
