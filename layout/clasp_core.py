@@ -70,10 +70,10 @@ def label(net, x, y, name):
     top.shapes(layout.layer(number, 25)).insert(pya.Text(net, pya.Trans(pya.Vector(nm(x), nm(y)))))
 
 
-def pcell(name, x, y, rotation=0, **size):
+def pcell(name, x, y, **size):
     params = {key: value * 1e-6 if key in ("w", "l") else value for key, value in size.items()}
     cell = layout.create_cell(name, "SG13_dev", params)
-    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(rotation, False, nm(x), nm(y))))
+    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(0, False, nm(x), nm(y))))
     return cell
 
 
@@ -106,15 +106,15 @@ class Unit:
         self.ng, self.gate, self.even, self.odd, self.side = ng, gate, even, odd, side
 
 
-def dummy(net, ng=1):
-    return Unit(ng, None, net, net)
+def dummy(net):
+    return Unit(1, None, net, net)
 
 
 class Group:
     """MOS units in a row, sources and drains on Metal2 tracks over the active, gates on Metal1 buses."""
 
     def __init__(self, kind, x, y, l, finger, pattern, units, tracks, gap=0.6, width=0.5):
-        self.kind, self.y, self.finger = kind, y, finger
+        self.y, self.finger = y, finger
         self.placed = []
         cursor = x
         for letter in pattern:
@@ -244,10 +244,12 @@ HOLD_TAIL = {"T": Unit(1, "vbp", "vdd", "hold_tail")}
 sinks_1 = Group("nmos", 0.6, 2.5, 3.0, 6.0, "dABABABAd", SINK, ["vss", "fold_b", "fold_a"])
 sinks_2 = Group("nmos", 0.6, 10.0, 3.0, 6.0, "dBABABABd", SINK, ["vss", "fold_a", "fold_b"])
 
+# input pair in its own n-well, tied to the tail
 pair_rail = tap("ntap1", 0.6, 19.3, 11.0, vertical=True)
 pair_1 = Group("pmos", 2.6, 20.0, 0.5, 4.0, "dABd", PAIR, ["tail", "fold_a", "fold_b"])
 pair_2 = Group("pmos", 2.6, 25.6, 0.5, 4.0, "dBAd", PAIR, ["tail", "fold_a", "fold_b"])
 rect("nwell", 0.2, 18.6, pair_1.x1 + 1.0, 31.0)
+# an empty slot puts the tail track level with the pair's, so one Metal2 run joins them
 tail = Group("pmos", 16.5, 20.0, 2.0, 4.0, "T", TAIL, ["tail", None, "vdd"])
 tail_rail = tap("ntap1", 16.5, 24.6, tail.x1 - 16.5)
 
@@ -297,6 +299,7 @@ output_n = Group("nmos", right, 2.5, 0.2, 3.0, "dORd", OUTPUT_N, ["vss", "line",
 hold_load = Group("nmos", right, 7.5, 2.0, 1.0, "DL", HOLD_LOAD, ["vss", "hold_mirror", "rep_gate"])
 hold_cap = Group("nmos", right + 6.6, 7.5, 8.0, 8.0, "K", HOLD_CAP, ["vss"])
 right_rail = tap("ptap1", right, 16.5, 16.5)
+# Rq in ten 17 um segments, so that it stands no taller than the capacitors beside it
 rq_gn, rq_rep_gate = resistor(right + 0.7, 18.6, 10, 17.0)
 
 hold_pair = Group("pmos", right + 10.1, 20.0, 1.0, 4.0, "DL", HOLD_PAIR, ["hold_tail", "hold_mirror", "rep_gate"])
@@ -320,6 +323,7 @@ def landed(x, y, low, high):
     return (x, y, high)
 
 
+# vdd, vbp and vcp cross to the right column above the capacitors, away from their plates
 vdd_top, vbp_top, vcp_top = 56.0, 57.2, 58.4
 
 # fold stage
