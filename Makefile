@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/clasp.toml
 
-.PHONY: all rtl test signoff check macro oplist datasheet clean
+.PHONY: all rtl test signoff check macro oplist datasheet kit-rules clean
 
 all: rtl
 
@@ -32,6 +32,9 @@ oplist:
 
 datasheet:
 	$(PYTHON) -m clasp.datasheet build/signoff/clasp doc/plots
+
+kit-rules:
+	$(PYTHON) -m clasp.kit_rules build/gds/clasp_core.gds
 
 clean:
 	rm -rf build spec
