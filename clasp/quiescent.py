@@ -8,9 +8,10 @@ from clasp.waves import print_figures
 
 
 def output_nmos(devices):
-    """Paths of the output nmos fingers: drain on the line, source on vss, under the core."""
+    """Paths of the output nmos fingers: drain on the line, source on vss, gate driven, under the core."""
     found = [path for path, nets, model in devices
-             if model == "sg13_lv_nmos" and path.startswith("xdut.xcore.") and nets[0] == "line" and nets[2] == "vss"]
+             if model == "sg13_lv_nmos" and path.startswith("xdut.xcore.")
+             and nets[0] == "line" and nets[2] == "vss" and nets[1] not in ("vss", "line")]
     if not found:
         raise MeasureError("no nmos of clasp_core has its drain on the line and its source on vss")
     return found
