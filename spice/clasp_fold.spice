@@ -15,23 +15,35 @@ Xwire_fa fold_a vss cparasitic c=20f
 Xwire_fb fold_b vss cparasitic c=20f
 
 * folded cascodes
-XMcasc_a gp boost fold_a vss sg13_lv_nmos w=4u l=0.3u m=10 ; 60 uA near weak inversion for a high gms
-XMcasc_b mirror vcn fold_b vss sg13_lv_nmos w=4u l=0.3u m=10 ; 60 uA near weak inversion for a high gms
+XMcasc_a gp boost_a fold_a vss sg13_lv_nmos w=4u l=0.3u m=10 ; 60 uA near weak inversion for a high gms
+XMcasc_b mirror boost_b fold_b vss sg13_lv_nmos w=4u l=0.3u m=10 ; 60 uA near weak inversion for a high gms
 
-* fold_a booster, holds fold_a at fold_b
-* The regulated cascode raises the resistance below gp by the booster gain, for the dc loop
-* gain. Pmos followers lift both folding nodes to an nmos pair, so that the booster output
-* reaches the cascode gate at ss_cold, 1.08 V.
+* folding-node reference, a cascode replica on vcn
+XMfold_ref vdd vcn fold_ref vss sg13_lv_nmos w=1.2u l=0.3u ; 2 uA at the cascodes' current density
+XMfold_ref_sink fold_ref vbn vss vss sg13_lv_nmos w=1.2u l=3u ; 2 uA, 0.2 of a sink unit
+
+* cascode boosters
+* Each regulated cascode holds its folding node at fold_ref, which raises the resistance below gp
+* by the booster gain. Pmos followers lift the nodes to nmos pairs, so that the booster outputs
+* reach the cascode gates at ss_cold, 1.08 V. Both boosters share one reference side and its
+* diode, whose drain follows vdd, so that error moves fold_a and fold_b alike.
 XMshift_src_a shift_a vbp vdd vdd sg13_lv_pmos w=4u l=2u ; 2 uA, one tail unit
 XMshift_src_b shift_b vbp vdd vdd sg13_lv_pmos w=4u l=2u ; 2 uA, one tail unit
+XMshift_src_r shift_r vbp vdd vdd sg13_lv_pmos w=4u l=2u ; 2 uA, one tail unit
 XMshift_a vss fold_a shift_a shift_a sg13_lv_pmos w=16u l=0.5u ; deep weak inversion, about 0.4 V up at ss_cold
 XMshift_b vss fold_b shift_b shift_b sg13_lv_pmos w=16u l=0.5u ; deep weak inversion, about 0.4 V up at ss_cold
-XMboost_tail boost_tail vbn vss vss sg13_lv_nmos w=2.4u l=3u ; 4 uA, 0.4 of a sink unit
-XMboost_in boost shift_a boost_tail vss sg13_lv_nmos w=8u l=2u ; weak inversion and long, gm over gds near 250, so that the diode side moving with vdd leaves little error
-XMboost_ref boost_mirror shift_b boost_tail vss sg13_lv_nmos w=8u l=2u ; weak inversion and long, gm over gds near 250, so that the diode side moving with vdd leaves little error
-XMboost_diode boost_mirror boost_mirror vdd vdd sg13_lv_pmos w=2u l=1u
-XMboost_load boost boost_mirror vdd vdd sg13_lv_pmos w=2u l=1u
-XMboost_cap vss boost vss vss sg13_lv_nmos w=6u l=6u ; gate capacitance holds the cascode gate above the booster's bandwidth
+XMshift_r vss fold_ref shift_r shift_r sg13_lv_pmos w=16u l=0.5u ; deep weak inversion, about 0.4 V up at ss_cold
+XMboost_tail_a boost_tail_a vbn vss vss sg13_lv_nmos w=2.4u l=3u ; 4 uA, 0.4 of a sink unit
+XMboost_tail_b boost_tail_b vbn vss vss sg13_lv_nmos w=2.4u l=3u ; 4 uA, 0.4 of a sink unit
+XMboost_in_a boost_a shift_a boost_tail_a vss sg13_lv_nmos w=8u l=2u ; weak inversion, high gm
+XMboost_ref_a boost_mirror shift_r boost_tail_a vss sg13_lv_nmos w=8u l=2u ; weak inversion, high gm
+XMboost_in_b boost_b shift_b boost_tail_b vss sg13_lv_nmos w=8u l=2u ; weak inversion, high gm
+XMboost_ref_b boost_mirror shift_r boost_tail_b vss sg13_lv_nmos w=8u l=2u ; weak inversion, high gm
+XMboost_diode boost_mirror boost_mirror vdd vdd sg13_lv_pmos w=2u l=1u m=2 ; two loads' worth
+XMboost_load_a boost_a boost_mirror vdd vdd sg13_lv_pmos w=2u l=1u
+XMboost_load_b boost_b boost_mirror vdd vdd sg13_lv_pmos w=2u l=1u
+XMboost_cap_a vss boost_a vss vss sg13_lv_nmos w=6u l=6u ; holds the cascode gate above the booster's bandwidth
+XMboost_cap_b vss boost_b vss vss sg13_lv_nmos w=6u l=6u ; holds the cascode gate above the booster's bandwidth
 
 * low-voltage cascode mirror
 XMmir_b mir_b mirror vdd vdd sg13_lv_pmos w=80u l=2u ng=16 ; 60 uA at gm/id near 10
