@@ -244,6 +244,23 @@ def ready_time(time, line, ramp_end, tolerance=1e-3, tail=1e-6, minimum_run=2e-6
     return max(settled - ramp_end, 0.0)
 
 
+def arrival(time, source, fraction=0.99):
+    """Time at which a source that starts at zero first reaches `fraction` of its final value."""
+    time = _increasing(time, "time")
+    source = np.asarray(source, dtype=float)
+    final = source[-1]
+    if final <= 0:
+        raise MeasureError(f"source ends at {final:.3g}, not above zero")
+    if abs(source[0]) > (1 - fraction) * final:
+        raise MeasureError(f"source starts at {source[0]:.3g}, not at zero")
+    edges = find_edges(time, source, 1 - fraction)
+    if [direction for _, direction in edges] != [1]:
+        raise MeasureError(f"source has {len(edges)} edges, not a single rise")
+    level = fraction * final
+    i = int(np.flatnonzero(source >= level)[0])
+    return float(time[i - 1] + (level - source[i - 1]) / (source[i] - source[i - 1]) * (time[i] - time[i - 1]))
+
+
 def hold_error(time, line, thr, current, start, blank=150e-9, **options):
     time = _increasing(time, "time")
     keep = time >= start

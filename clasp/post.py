@@ -51,6 +51,25 @@ def startup(folder, arguments):
     return {"ready_us": measure.ready_time(time, line, arguments.ramp_end) * 1e6}
 
 
+def startup_order(folder, arguments):
+    figures = {}
+    for case, bias_last in (("late", True), ("first", False)):
+        data = waves.read(folder / f"startup_{case}.txt", 5)
+        time, supply, bias, line, current = data.T
+        supply_at = measure.arrival(time, supply)
+        bias_at = measure.arrival(time, bias)
+        if (bias_at > supply_at) != bias_last:
+            raise measure.MeasureError(f"startup_{case}.txt: bias current at {bias_at * 1e6:.3g} us and supply"
+                                       f" at {supply_at * 1e6:.3g} us are in the wrong order")
+
+        # idle current over the same tail that sets the final line level
+        ready = measure.ready_time(time, line, max(supply_at, bias_at))
+        idle = -measure.window_mean(time, current, time[-1] - 1e-6, time[-1])
+        figures[f"ready_bias_{case}_us"] = ready * 1e6
+        figures[f"idle_bias_{case}_ma"] = idle * 1e3
+    return figures
+
+
 def macro(folder, arguments):
     data = waves.read(folder / "macro.txt", 4)
     time, line, thr, current = data.T
@@ -67,6 +86,7 @@ def parser():
     command = benches.add_parser("startup")
     command.add_argument("--ramp-end", type=float, required=True, metavar="SECONDS")
     command.set_defaults(run=startup)
+    benches.add_parser("startup_order").set_defaults(run=startup_order)
     command = benches.add_parser("macro")
     command.add_argument("--from", dest="start", type=float, required=True, metavar="SECONDS")
     command.set_defaults(run=macro)

@@ -90,6 +90,26 @@ def startup_run(delay, tau, stop, ramp_end=10e-6, dt=1e-9):
     return time, line
 
 
+def ordered_startup_run(supply_start, bias_start, delay, tau, idle, stop=36e-6, dt=4e-9):
+    """100 ns ramps of supply and bias; `delay` after the later one ends the line starts at
+    20 mV and settles to THR, and the supply current steps to `idle`."""
+    time = np.arange(int(round(stop / dt)) + 1) * dt
+    supply = ramp(time, supply_start, 100e-9, 0.0, 1.2)
+    bias = ramp(time, bias_start, 100e-9, 0.0, 10e-6)
+    begin = max(supply_start, bias_start) + 100e-9 + delay
+    after = time >= begin
+    line = np.zeros_like(time)
+    line[after] = THR + (0.02 - THR) * np.exp(-(time[after] - begin) / tau)
+    current = np.where(after, -idle, 0.0)
+    return time, supply, bias, line, current
+
+
+def ordered_ready(supply_start, bias_start, delay, tau):
+    """Ready time from the later source reaching 99 % of its final value."""
+    arrival = max(supply_start, bias_start) + 99e-9
+    return max(supply_start, bias_start) + 100e-9 + delay + tau * np.log((THR - 0.02) / 1e-3) - arrival
+
+
 def macro_run():
     time = np.arange(5001) * 1e-9
     thr = THR + 0.1e-3 * np.sin(2 * np.pi * 1e6 * time)

@@ -7,8 +7,9 @@ import numpy as np
 import pytest
 
 from clasp import post, waves
-from synthetic import (HIGH, LOW, THR, buffer_pole, frequencies, kick_run, macro_run, recovery, settling,
-                       startup_run, step_run, two_pole, two_pole_crossover, write_wrdata)
+from synthetic import (HIGH, LOW, THR, buffer_pole, frequencies, kick_run, macro_run, ordered_ready,
+                       ordered_startup_run, recovery, settling, startup_run, step_run, two_pole, two_pole_crossover,
+                       write_wrdata)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -16,6 +17,10 @@ GAIN = (1000.0, 15e3, 60e6)
 POLE = (1.3e-3, 1e-12, 0.3e-12)
 STEP_TAUS = (12e-9, 25e-9)
 KICK_TAUS = {1: 30e-9, -1: 20e-9}
+
+# (supply start, bias start) of each start-up order, and (delay, time constant, idle current)
+ORDERS = {"late": (1e-6, 5e-6), "first": (5e-6, 1e-6)}
+SETTLING = {"late": (0.1e-6, 0.3e-6, 0.37e-3), "first": (0.05e-6, 0.2e-6, 0.42e-3)}
 
 
 def write_loop(folder):
@@ -45,12 +50,29 @@ def write_startup(folder):
     write_wrdata(folder / "startup.txt", ["time", "v(line)"], [time, line])
 
 
+def write_startup_order(folder, scale=1.0, orders=ORDERS):
+    for case, starts in orders.items():
+        delay, tau, idle = (scale * value for value in SETTLING[case])
+        columns = ordered_startup_run(*starts, delay, tau, idle)
+        write_wrdata(folder / f"startup_{case}.txt", ["time", f"v(vdd_{case})", f"i(vsense_{case})",
+                                                      f"v(line_{case})", f"i(vsupply_{case})"], columns)
+
+
+def startup_order_answer(scale=1.0):
+    answer = {}
+    for case, starts in ORDERS.items():
+        delay, tau, idle = (scale * value for value in SETTLING[case])
+        answer[f"ready_bias_{case}_us"] = ordered_ready(*starts, delay, tau) * 1e6
+        answer[f"idle_bias_{case}_ma"] = idle * 1e3
+    return answer
+
+
 def write_macro(folder):
     write_wrdata(folder / "macro.txt", ["time", "v(line)", "v(thr)", "i(vkick)"], macro_run())
 
 
 WRITERS = {"loop": write_loop, "step": write_step, "kick": write_kick,
-           "startup": write_startup, "macro": write_macro}
+           "startup": write_startup, "startup_order": write_startup_order, "macro": write_macro}
 OPTIONS = {"startup": ["--ramp-end", "10e-6"], "macro": ["--from", "1e-6"]}
 
 
@@ -84,6 +106,8 @@ def expected(bench):
         time, line = startup_run(0.5e-6, 0.2e-6, 14e-6, dt=4e-9)
         start = np.interp(10.5e-6, time, line)
         return {"ready_us": 0.5 + 0.2 * np.log((THR - start) / 1e-3)}
+    if bench == "startup_order":
+        return startup_order_answer()
     return {"hold_error_mv": 0.9}
 
 
@@ -196,6 +220,27 @@ def short_startup(folder):
     write_wrdata(folder / "startup.txt", ["time", "v(line)"], [time, line])
 
 
+def swapped_order(folder):
+    write_startup_order(folder, orders={"late": ORDERS["first"], "first": ORDERS["first"]})
+
+
+def no_bias(folder):
+    rewrite(folder / "startup_late.txt",
+            lambda lines: lines[:1] + [" ".join(line.split()[:2] + ["0.0"] + line.split()[3:]) for line in lines[1:]])
+
+
+def bias_from_start(folder):
+    write_startup_order(folder, orders={"late": (1e-6, 5e-6), "first": (5e-6, -1e-6)})
+
+
+def garbled_startup(folder):
+    rewrite(folder / "startup_first.txt", replace_row(700, " 2.796e-06 0.0 1.0e-05 abc 0.0"))
+
+
+def missing_first_case(folder):
+    (folder / "startup_first.txt").unlink()
+
+
 def late_macro(folder):
     rewrite(folder / "macro.txt", lambda lines: lines[:900])
 
@@ -205,6 +250,11 @@ NOTHING = {
     "no step edges": ("step", flatten_source),
     "one kick sign": ("kick", one_kick_sign),
     "short start-up run": ("startup", short_startup),
+    "start-up order swapped": ("startup_order", swapped_order),
+    "bias current never arrives": ("startup_order", no_bias),
+    "bias current present from the start": ("startup_order", bias_from_start),
+    "garbled start-up file": ("startup_order", garbled_startup),
+    "one start-up file missing": ("startup_order", missing_first_case),
     "no macro sample after start": ("macro", late_macro),
 }
 
@@ -215,6 +265,18 @@ def test_nothing_found(tmp_path, capsys, monkeypatch, case):
     WRITERS[bench](tmp_path)
     change(tmp_path)
     check_fails(tmp_path, bench, capsys, monkeypatch)
+
+
+@pytest.mark.parametrize("scale", [1.0, 2.0])
+def test_startup_order_follows_settling(tmp_path, capsys, monkeypatch, scale):
+    write_startup_order(tmp_path, scale)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["startup_order"]) == 0
+    printed = figures(capsys.readouterr().out)
+    answer = startup_order_answer(scale)
+    assert printed.keys() == answer.keys()
+    for name, value in answer.items():
+        assert printed[name] == pytest.approx(value, rel=0.01), name
 
 
 def test_missing_buffer_pole_leaves_only_its_figures_out(tmp_path, capsys, monkeypatch):
