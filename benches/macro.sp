@@ -1,5 +1,6 @@
 clasp-buffer macro: trim search, then ripple and kicks
 .include cells.inc
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param vdd=1.2
 
 * 10 mV of 1 MHz ripple from 141 us
@@ -9,9 +10,20 @@ ibias vdd ibias 10u
 rbias ibias 0 10meg
 vthr thr_src 0 0.275
 rthr thr_src thr 1k
-xdut vdd 0 ibias thr line line trim strobe c5 c4 c3 c2 c1 c0 cmp clasp_buffer
+xdut vdd 0 ibias thr line line trim_pin strobe_pin c5_pin c4_pin c3_pin c2_pin c1_pin c0_pin cmp clasp_buffer
 cload line 0 10p
 rload line 0 10k
+
+* logic pins through the kit's smallest buffer on the rippled supply
+xdrive_trim trim_pin trim vdd 0 sg13g2_buf_1
+xdrive_strobe strobe_pin strobe vdd 0 sg13g2_buf_1
+xdrive_c5 c5_pin c5 vdd 0 sg13g2_buf_1
+xdrive_c4 c4_pin c4 vdd 0 sg13g2_buf_1
+xdrive_c3 c3_pin c3 vdd 0 sg13g2_buf_1
+xdrive_c2 c2_pin c2 vdd 0 sg13g2_buf_1
+xdrive_c1 c1_pin c1 vdd 0 sg13g2_buf_1
+xdrive_c0 c0_pin c0 vdd 0 sg13g2_buf_1
+xreceive_cmp cmp_logic cmp vdd 0 sg13g2_buf_1
 
 * kicks into and out of the line
 ikick 0 kick pwl(0 0 144u 0 144.001u 0.1m 144.006u 0.1m 144.007u 0 147u 0 147.001u -0.1m 147.006u -0.1m 147.007u 0)
@@ -23,7 +35,7 @@ vclock clock 0 pulse(0 {vdd} 5u 100p 100p 4.9999u 10u)
 vreset reset 0 pwl(0 0 1u 0 1.0001u {vdd})
 vstart start 0 pwl(0 0 12u 0 12.0001u {vdd} 18u {vdd} 18.0001u 0)
 vlow low 0 0
-abridge_in [clock reset start cmp low low low low low low low] [d_clock d_reset d_start d_cmp d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_fuse_valid] bridge_in
+abridge_in [clock reset start cmp_logic low low low low low low low] [d_clock d_reset d_start d_cmp d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_fuse_valid] bridge_in
 .model bridge_in adc_bridge in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p
 asar [d_clock d_reset d_start d_cmp d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_fuse_valid] [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_trim d_strobe d_done] sar
 .model sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/clasp_sar.vvp"]

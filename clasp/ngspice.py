@@ -9,12 +9,17 @@ from clasp.measure import MeasureError
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["clasp_core", "clasp_buffer"]
 DIGITAL = ["trim", "strobe", "c5", "c4", "c3", "c2", "c1", "c0"]
+STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 def circuit(thr_source):
-    """clasp_buffer under the bench load, for the command benches that write their own decks."""
+    """clasp_buffer under the bench load, for the command benches that write their own decks.
+
+    The logic drives net <pin> and reads cmp_logic, each through a kit buffer on the supply.
+    """
     includes = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
     includes += [f".include {ROOT / 'spice' / (name + '.spice')}" for name in LEVELS]
+    includes.append(f".include {Path(os.environ['PDK_ROOT']) / STDCELL}")
     return "\n".join(includes + [
         "",
         "vsupply vdd 0 {vdd}",
@@ -22,15 +27,18 @@ def circuit(thr_source):
         "rbias ibias 0 10meg",
         thr_source,
         "rthr thr_src thr 1k",
-        f"xdut vdd 0 ibias thr line line {' '.join(DIGITAL)} cmp clasp_buffer",
+        f"xdut vdd 0 ibias thr line line {' '.join(pin + '_pin' for pin in DIGITAL)} cmp clasp_buffer",
         "cload line 0 10p",
         "rload line 0 10k",
+        "",
+        *(f"xdrive_{pin} {pin}_pin {pin} vdd 0 sg13g2_buf_1" for pin in DIGITAL),
+        "xreceive_cmp cmp_logic cmp vdd 0 sg13g2_buf_1",
         "",
     ])
 
 
 def held_pins():
-    """Plain sources at 0 V on the code, trim and strobe pins, named v<pin>."""
+    """Plain sources at 0 V on the logic side of the code, trim and strobe pins, named v<pin>."""
     return [f"v{pin} {pin} 0 0" for pin in DIGITAL]
 
 

@@ -48,7 +48,7 @@ def search_deck(vdd):
     lines.append(f"vfuse fuse 0 {pwl([(0, high), (FUSE_LOW_END * period, high), (FUSE_LOW_END * period + 1e-10, 0)])}")
     lines += [
         "",
-        "abridge_in [clock reset start cmp fuse fuse fuse fuse fuse fuse fuse_valid]"
+        "abridge_in [clock reset start cmp_logic fuse fuse fuse fuse fuse fuse fuse_valid]"
         " [d_clock d_reset d_start d_cmp d_fuse5 d_fuse4 d_fuse3 d_fuse2 d_fuse1 d_fuse0 d_fuse_valid] bridge_in",
         f".model bridge_in adc_bridge in_low={high / 2} in_high={high / 2} rise_delay=1p fall_delay=1p",
         "asar [d_clock d_reset d_start d_cmp d_fuse5 d_fuse4 d_fuse3 d_fuse2 d_fuse1 d_fuse0 d_fuse_valid]"
