@@ -270,3 +270,35 @@ def hold_error(time, line, thr, current, start, blank=150e-9, **options):
         raise MeasureError(f"no sample left after {start:g} s once kicks are blanked")
     error = np.abs(np.asarray(line, dtype=float) - np.asarray(thr, dtype=float))
     return float(np.max(error[keep]))
+
+
+# latch offset
+
+def latch_offset(time, strobe, decision, difference, minimum_strobes=10):
+    """Input at which a latch under a rising input first decides high, midway between the two strobes around it."""
+    time = _increasing(time, "time")
+    strobe = np.asarray(strobe, dtype=float)
+    edges = find_edges(time, strobe)
+    rises = [i for i, direction in edges if direction > 0]
+    falls = [i for i, direction in edges if direction < 0]
+    level = 0.5 * (strobe.min() + strobe.max())
+
+    # each decision is read on the last sample before the strobe falls, the input at its rise
+    inputs, highs = [], []
+    for rise in rises:
+        later = [fall for fall in falls if fall > rise]
+        if not later:
+            break
+        inputs.append(float(difference[rise]))
+        highs.append(bool(decision[later[0] - 1] > level))
+    if len(inputs) < minimum_strobes:
+        raise MeasureError(f"{len(inputs)} strobes, under {minimum_strobes}")
+    if np.any(np.diff(inputs) <= 0):
+        raise MeasureError("the input does not rise from strobe to strobe")
+
+    flips = [k for k in range(1, len(highs)) if highs[k] != highs[k - 1]]
+    if highs[0] or not highs[-1] or len(flips) != 1:
+        pattern = "".join("1" if high else "0" for high in highs)
+        raise MeasureError(f"decisions {pattern} are not low and then high with one flip")
+    k = flips[0]
+    return 0.5 * (inputs[k - 1] + inputs[k])

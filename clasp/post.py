@@ -70,6 +70,11 @@ def startup_order(folder, arguments):
     return figures
 
 
+def mode(folder, arguments):
+    time, strobe, decision, line, thr = waves.read(folder / "mode.txt", 5).T
+    return {"offset_mv": measure.latch_offset(time, strobe, decision, line - thr) * 1e3}
+
+
 def macro(folder, arguments):
     data = waves.read(folder / "macro.txt", 4)
     time, line, thr, current = data.T
@@ -87,6 +92,7 @@ def parser():
     command.add_argument("--ramp-end", type=float, required=True, metavar="SECONDS")
     command.set_defaults(run=startup)
     benches.add_parser("startup_order").set_defaults(run=startup_order)
+    benches.add_parser("mode").set_defaults(run=mode)
     command = benches.add_parser("macro")
     command.add_argument("--from", dest="start", type=float, required=True, metavar="SECONDS")
     command.set_defaults(run=macro)

@@ -110,6 +110,35 @@ def ordered_ready(supply_start, bias_start, delay, tau):
     return max(supply_start, bias_start) + 100e-9 + delay + tau * np.log((THR - 0.02) / 1e-3) - arrival
 
 
+def latch_run(offset, slope=8.25e3, stop=4.89e-6, dt=0.5e-9):
+    """Strobes every 60 ns, high from 30 to 55 ns, over an input rising by `slope` V/s from -20 mV.
+
+    5 ns after each strobe rises, the decision goes high if the input at the rise was above
+    `offset`, low otherwise, and holds.
+    """
+    count = int(round(stop / dt)) + 1
+    time = np.arange(count) * dt
+    steps = np.arange(count) % 120
+    strobe = np.where((steps >= 60) & (steps < 110), 1.2, 0.0)
+    difference = -20e-3 + slope * time
+    decision = np.zeros_like(time)
+    verdict = level = 0.0
+    for i in range(count):
+        if steps[i] == 60:
+            verdict = 1.2 if difference[i] > offset else 0.0
+        if steps[i] == 70:
+            level = verdict
+        decision[i] = level
+    return time, strobe, decision, THR + difference, np.full_like(time, THR)
+
+
+def latch_answer(offset, slope=8.25e3):
+    """Midway between the inputs at the strobes either side of the offset."""
+    inputs = -20e-3 + slope * (30e-9 + 60e-9 * np.arange(81))
+    k = int(np.flatnonzero(inputs > offset)[0])
+    return 0.5 * (inputs[k - 1] + inputs[k])
+
+
 def macro_run():
     time = np.arange(5001) * 1e-9
     thr = THR + 0.1e-3 * np.sin(2 * np.pi * 1e6 * time)

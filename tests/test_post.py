@@ -7,9 +7,9 @@ import numpy as np
 import pytest
 
 from clasp import post, waves
-from synthetic import (HIGH, LOW, THR, buffer_pole, frequencies, kick_run, macro_run, ordered_ready,
-                       ordered_startup_run, recovery, settling, startup_run, step_run, two_pole, two_pole_crossover,
-                       write_wrdata)
+from synthetic import (HIGH, LOW, THR, buffer_pole, frequencies, kick_run, latch_answer, latch_run, macro_run,
+                       ordered_ready, ordered_startup_run, recovery, settling, startup_run, step_run, two_pole,
+                       two_pole_crossover, write_wrdata)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -21,6 +21,8 @@ KICK_TAUS = {1: 30e-9, -1: 20e-9}
 # (supply start, bias start) of each start-up order, and (delay, time constant, idle current)
 ORDERS = {"late": (1e-6, 5e-6), "first": (5e-6, 1e-6)}
 SETTLING = {"late": (0.1e-6, 0.3e-6, 0.37e-3), "first": (0.05e-6, 0.2e-6, 0.42e-3)}
+LATCH_OFFSET = 3.1e-3
+MODE_NAMES = ["time", "v(strobe)", "v(cmp)", "v(line)", "v(thr)"]
 
 
 def write_loop(folder):
@@ -67,12 +69,17 @@ def startup_order_answer(scale=1.0):
     return answer
 
 
+def write_mode(folder, offset=LATCH_OFFSET):
+    write_wrdata(folder / "mode.txt", MODE_NAMES, latch_run(offset))
+
+
 def write_macro(folder):
     write_wrdata(folder / "macro.txt", ["time", "v(line)", "v(thr)", "i(vkick)"], macro_run())
 
 
 WRITERS = {"loop": write_loop, "step": write_step, "kick": write_kick,
-           "startup": write_startup, "startup_order": write_startup_order, "macro": write_macro}
+           "startup": write_startup, "startup_order": write_startup_order, "mode": write_mode,
+           "macro": write_macro}
 OPTIONS = {"startup": ["--ramp-end", "10e-6"], "macro": ["--from", "1e-6"]}
 
 
@@ -108,6 +115,8 @@ def expected(bench):
         return {"ready_us": 0.5 + 0.2 * np.log((THR - start) / 1e-3)}
     if bench == "startup_order":
         return startup_order_answer()
+    if bench == "mode":
+        return {"offset_mv": latch_answer(LATCH_OFFSET) * 1e3}
     return {"hold_error_mv": 0.9}
 
 
@@ -241,6 +250,26 @@ def missing_first_case(folder):
     (folder / "startup_first.txt").unlink()
 
 
+def inverted_decisions(folder):
+    time, strobe, decision, line, thr = latch_run(LATCH_OFFSET)
+    write_wrdata(folder / "mode.txt", MODE_NAMES, [time, strobe, 1.2 - decision, line, thr])
+
+
+def second_flip(folder):
+    time, strobe, decision, line, thr = latch_run(LATCH_OFFSET)
+    decision[time > 4.5e-6] = 0.0
+    write_wrdata(folder / "mode.txt", MODE_NAMES, [time, strobe, decision, line, thr])
+
+
+def falling_input(folder):
+    time, strobe, decision, line, thr = latch_run(LATCH_OFFSET)
+    write_wrdata(folder / "mode.txt", MODE_NAMES, [time, strobe, decision, 2 * THR - line, thr])
+
+
+def garbled_mode(folder):
+    rewrite(folder / "mode.txt", replace_row(40, " 1.95e-08 0.0 0.0 0.255 nan"))
+
+
 def late_macro(folder):
     rewrite(folder / "macro.txt", lambda lines: lines[:900])
 
@@ -256,6 +285,11 @@ NOTHING = {
     "garbled start-up file": ("startup_order", garbled_startup),
     "one start-up file missing": ("startup_order", missing_first_case),
     "no macro sample after start": ("macro", late_macro),
+    "latch offset beyond the ramp": ("mode", lambda folder: write_mode(folder, 25e-3)),
+    "latch decisions inverted": ("mode", inverted_decisions),
+    "latch decision falls again": ("mode", second_flip),
+    "latch input falling": ("mode", falling_input),
+    "garbled latch file": ("mode", garbled_mode),
 }
 
 
@@ -277,6 +311,16 @@ def test_startup_order_follows_settling(tmp_path, capsys, monkeypatch, scale):
     assert printed.keys() == answer.keys()
     for name, value in answer.items():
         assert printed[name] == pytest.approx(value, rel=0.01), name
+
+
+@pytest.mark.parametrize("offset", [-6.2e-3, 0.0, 6.2e-3, 12.4e-3])
+def test_latch_offset_follows_the_flip(tmp_path, capsys, monkeypatch, offset):
+    write_mode(tmp_path, offset)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["mode"]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["offset_mv"] == pytest.approx(latch_answer(offset) * 1e3, abs=1e-3)
+    assert abs(printed["offset_mv"] - offset * 1e3) < 0.26
 
 
 def test_missing_buffer_pole_leaves_only_its_figures_out(tmp_path, capsys, monkeypatch):

@@ -1,10 +1,18 @@
 clasp_trim block bench: transfer, linearity and fold-node sensitivity
+.include ../../spice/clasp_bias.spice
 .include ../../spice/clasp_trim.spice
 .param vdd=1.2
 .param vfold=0.2
 
 vsup vdd 0 {vdd}
-iref itrim 0 2.4u
+
+* itrim from the bias block, which has a supply of its own so that vsup carries the DAC alone
+vbias vdd_bias 0 {vdd}
+ibias vdd_bias ibias 10u
+rbias ibias 0 10meg
+virep irep 0 0
+xbias vdd_bias 0 ibias vbn vcn vbp vcp irep itrim clasp_bias
+
 vfa fold_a 0 {vfold}
 vfb fold_b 0 {vfold}
 vtrim trim 0 0

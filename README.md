@@ -143,4 +143,3 @@ at tt the ends are -16.4 to -14.9 mV and +14.8 to +16.3 mV, and the mean step is
 | tests | pytest tests of the measurements, and tests/faults with the planted faults |
 | signoff | the configuration, the copy of the locked limits, and the pending list |
 | doc | design review, operating point, results, plots, and a note on each design failure in doc/failures |
-| tools | design-time scripts run outside sign-off |
