@@ -4,7 +4,8 @@ Design review
 The plan was broken by concrete cases before any circuit was designed, and again by a second
 reading of the plan and the specification. The table keeps each case that held, its severity, the
 fix, and the run or row that now covers it. Status is that of the schematic runs of
-``signoff run signoff/clasp.toml`` at the four corners.
+``signoff run signoff/clasp.toml`` at the four corners, except in rows C4 to C6, from the review
+of the first circuit, which name the single runs that their status comes from.
 
 .. list-table::
    :header-rows: 1
@@ -90,3 +91,40 @@ fix, and the run or row that now covers it. Status is that of the schematic runs
        0.8 mV and requires ``done``.
      - Rows trim_step_mean, trim_step_carry, trim_span_low, trim_span_high, macro_trim_done and
        macro_trimmed_offset, met.
+   * - C4
+     - The line settles during the 10 us supply ramp of the start-up bench, so its row reads 0 us
+       at every corner and can tell neither a slow start nor a bias that stays at zero current.
+     - medium
+     - A second start-up bench with a 100 ns supply ramp and the 10 uA bias current 4 us later,
+       and with the bias current 4 us before the supply. The ready time runs from the later of the
+       two, and the idle current is read from the end of the transient, not from an operating
+       point.
+     - Rows startup_bias_late and startup_bias_first (at most 20 us), idle_bias_late and
+       idle_bias_first (0.2 to 0.7 mA) at every corner and both thresholds. Met at tt in
+       ``signoff sim signoff/clasp.toml startup_order --corner tt``: 0.12 us with the bias late,
+       0.08 us with the bias first, 0.37 to 0.42 mA. The other corners are not run yet.
+   * - C5
+     - The code, trim and strobe pins of the macro and trim benches come straight from XSPICE
+       bridges with zero source impedance and 100 ps edges, and ``cmp`` drives only a bridge, so
+       the switch charge of real drivers and a gate load on ``cmp`` are not simulated.
+     - medium
+     - Each of those pins is driven by the kit's sg13g2_buf_1 on the buffer's supply, fed by the
+       bridges or sources, and ``cmp`` drives the input of one more sg13g2_buf_1 ahead of the
+       bridge.
+     - Rows offset_trimmed, macro_trimmed_offset and function, met at tt. With the buffers,
+       ``signoff sim signoff/clasp.toml macro --corner tt`` gives trimmed offsets of 0.19 and
+       0.23 mV and hold errors of 0.26 and 0.30 mV, and
+       ``signoff sim signoff/clasp.toml trim --corner tt --samples 4`` residuals of 0.18 to
+       0.34 mV, the same codes and figures as without them. The other corners are not run yet.
+   * - C6
+     - The latch offset was estimated by a script that ran ngspice and the kit outside signoff,
+       and the DAC block bench sank the planned 2.4 uA in place of the 2.8 uA that clasp_bias
+       delivers.
+     - low
+     - The latch offset is the design bench mode: the line ramps through ``thr`` by about 0.5 mV
+       a strobe, and the post step reads the input at the one flip of ``cmp``. The script is
+       removed, and the DAC bench takes itrim from clasp_bias.
+     - ``signoff sim signoff/clasp.toml mode --corner tt --samples 20`` gives a latch offset of
+       0.01 mV mean and 3.3 mV sigma on the schematic, so 3 sigma is 9.8 mV against the 15 mV of
+       the plan (Clasp-buffer architecture, Operating point). The DAC bench reads a 43.7 nA unit
+       with the bias's itrim at tt.
