@@ -256,6 +256,23 @@ def ready_time(time, line, ramp_end, tolerance=1e-3, tail=1e-6, minimum_run=2e-6
     return max(settled - ramp_end, 0.0)
 
 
+def arrival(time, source, fraction=0.99):
+    """Time at which a source that starts at zero first reaches `fraction` of its final value."""
+    time = _increasing(time, "time")
+    source = np.asarray(source, dtype=float)
+    final = source[-1]
+    if final <= 0:
+        raise MeasureError(f"source ends at {final:.3g}, not above zero")
+    if abs(source[0]) > (1 - fraction) * final:
+        raise MeasureError(f"source starts at {source[0]:.3g}, not at zero")
+    edges = find_edges(time, source, 1 - fraction)
+    if [direction for _, direction in edges] != [1]:
+        raise MeasureError(f"source has {len(edges)} edges, not a single rise")
+    level = fraction * final
+    i = int(np.flatnonzero(source >= level)[0])
+    return float(time[i - 1] + (level - source[i - 1]) / (source[i] - source[i - 1]) * (time[i] - time[i - 1]))
+
+
 def hold_error(time, line, thr, current, start, blank=150e-9, **options):
     time = _increasing(time, "time")
     keep = time >= start
@@ -265,3 +282,35 @@ def hold_error(time, line, thr, current, start, blank=150e-9, **options):
         raise MeasureError(f"no sample left after {start:g} s once kicks are blanked")
     error = np.abs(np.asarray(line, dtype=float) - np.asarray(thr, dtype=float))
     return float(np.max(error[keep]))
+
+
+# latch offset
+
+def latch_offset(time, strobe, decision, difference, minimum_strobes=10):
+    """Input at which a latch under a rising input first decides high, midway between the two strobes around it."""
+    time = _increasing(time, "time")
+    strobe = np.asarray(strobe, dtype=float)
+    edges = find_edges(time, strobe)
+    rises = [i for i, direction in edges if direction > 0]
+    falls = [i for i, direction in edges if direction < 0]
+    level = 0.5 * (strobe.min() + strobe.max())
+
+    # each decision is read on the last sample before the strobe falls, the input at its rise
+    inputs, highs = [], []
+    for rise in rises:
+        later = [fall for fall in falls if fall > rise]
+        if not later:
+            break
+        inputs.append(float(difference[rise]))
+        highs.append(bool(decision[later[0] - 1] > level))
+    if len(inputs) < minimum_strobes:
+        raise MeasureError(f"{len(inputs)} strobes, under {minimum_strobes}")
+    if np.any(np.diff(inputs) <= 0):
+        raise MeasureError("the input does not rise from strobe to strobe")
+
+    flips = [k for k in range(1, len(highs)) if highs[k] != highs[k - 1]]
+    if highs[0] or not highs[-1] or len(flips) != 1:
+        pattern = "".join("1" if high else "0" for high in highs)
+        raise MeasureError(f"decisions {pattern} are not low and then high with one flip")
+    k = flips[0]
+    return 0.5 * (inputs[k - 1] + inputs[k])
