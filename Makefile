@@ -4,7 +4,7 @@ CONFIG := signoff/clasp.toml
 CORE_CONFIG := signoff/clasp_core.toml
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all rtl layout layout-plot test signoff check macro oplist datasheet clean
+.PHONY: all rtl layout layout-plot test signoff check macro oplist datasheet kit-rules clean
 
 all: rtl
 
@@ -45,6 +45,9 @@ oplist:
 
 datasheet:
 	$(PYTHON) -m clasp.datasheet build/signoff/clasp doc/plots
+
+kit-rules: build/gds/clasp_core.gds
+	$(PYTHON) -m clasp.kit_rules build/gds/clasp_core.gds
 
 clean:
 	rm -rf build spec

@@ -8,12 +8,13 @@ from clasp.waves import print_figures
 
 
 def output_nmos(devices):
-    """Paths of the output nmos fingers: drain and source on the line and vss, under the core."""
+    """Paths of the output nmos fingers: drain and source on the line and vss, gate driven, under the core."""
     # an extracted finger may name either side its drain
     found = [path for path, nets, model in devices
-             if model == "sg13_lv_nmos" and path.startswith("xdut.xcore.") and {nets[0], nets[2]} == {"line", "vss"}]
+             if model == "sg13_lv_nmos" and path.startswith("xdut.xcore.")
+             and {nets[0], nets[2]} == {"line", "vss"} and nets[1] not in ("vss", "line")]
     if not found:
-        raise MeasureError("no nmos of clasp_core has its drain on the line and its source on vss")
+        raise MeasureError("no nmos of clasp_core has its drain and source on the line and vss")
     return found
 
 

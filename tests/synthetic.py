@@ -90,6 +90,55 @@ def startup_run(delay, tau, stop, ramp_end=10e-6, dt=1e-9):
     return time, line
 
 
+def ordered_startup_run(supply_start, bias_start, delay, tau, idle, stop=36e-6, dt=4e-9):
+    """100 ns ramps of supply and bias; `delay` after the later one ends the line starts at
+    20 mV and settles to THR, and the supply current steps to `idle`."""
+    time = np.arange(int(round(stop / dt)) + 1) * dt
+    supply = ramp(time, supply_start, 100e-9, 0.0, 1.2)
+    bias = ramp(time, bias_start, 100e-9, 0.0, 10e-6)
+    begin = max(supply_start, bias_start) + 100e-9 + delay
+    after = time >= begin
+    line = np.zeros_like(time)
+    line[after] = THR + (0.02 - THR) * np.exp(-(time[after] - begin) / tau)
+    current = np.where(after, -idle, 0.0)
+    return time, supply, bias, line, current
+
+
+def ordered_ready(supply_start, bias_start, delay, tau):
+    """Ready time from the later source reaching 99 % of its final value."""
+    arrival = max(supply_start, bias_start) + 99e-9
+    return max(supply_start, bias_start) + 100e-9 + delay + tau * np.log((THR - 0.02) / 1e-3) - arrival
+
+
+def latch_run(offset, slope=8.25e3, stop=4.89e-6, dt=0.5e-9):
+    """Strobes every 60 ns, high from 30 to 55 ns, over an input rising by `slope` V/s from -20 mV.
+
+    5 ns after each strobe rises, the decision goes high if the input at the rise was above
+    `offset`, low otherwise, and holds.
+    """
+    count = int(round(stop / dt)) + 1
+    time = np.arange(count) * dt
+    steps = np.arange(count) % 120
+    strobe = np.where((steps >= 60) & (steps < 110), 1.2, 0.0)
+    difference = -20e-3 + slope * time
+    decision = np.zeros_like(time)
+    verdict = level = 0.0
+    for i in range(count):
+        if steps[i] == 60:
+            verdict = 1.2 if difference[i] > offset else 0.0
+        if steps[i] == 70:
+            level = verdict
+        decision[i] = level
+    return time, strobe, decision, THR + difference, np.full_like(time, THR)
+
+
+def latch_answer(offset, slope=8.25e3):
+    """Midway between the inputs at the strobes either side of the offset."""
+    inputs = -20e-3 + slope * (30e-9 + 60e-9 * np.arange(81))
+    k = int(np.flatnonzero(inputs > offset)[0])
+    return 0.5 * (inputs[k - 1] + inputs[k])
+
+
 def macro_run():
     time = np.arange(5001) * 1e-9
     thr = THR + 0.1e-3 * np.sin(2 * np.pi * 1e6 * time)
