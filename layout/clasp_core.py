@@ -113,7 +113,7 @@ def dummy(net):
 class Group:
     """MOS units in a row, sources and drains on Metal2 tracks over the active, gates on Metal1 buses."""
 
-    def __init__(self, kind, x, y, l, finger, pattern, units, tracks, gap=0.6, width=0.5):
+    def __init__(self, kind, x, y, l, finger, pattern, units, tracks, span=0.0, gap=0.6, width=0.5):
         self.y, self.finger = y, finger
         self.placed = []
         cursor = x
@@ -128,7 +128,7 @@ class Group:
         self.x0, self.x1 = x, cursor - gap
 
         self.track = {}
-        span = max(finger, len(tracks))
+        span = max(finger, len(tracks), span)
         for number, net in enumerate(tracks):
             level = y + span * (number + 0.5) / len(tracks)
             if net is None:
@@ -216,19 +216,26 @@ SINK = {"A": Unit(1, "vbn", "vss", "fold_a"), "B": Unit(1, "vbn", "vss", "fold_b
 PAIR = {"A": Unit(3, "inp", "tail", "fold_a"), "B": Unit(3, "inn", "tail", "fold_b", "above"), "d": dummy("tail")}
 TAIL = {"T": Unit(9, "vbp", "vdd", "tail")}
 # the cascode sources sit on the inner strips, which keeps the folding nodes small
-CASCODE_B = {"C": Unit(10, "vcn", "mirror", "fold_b")}
-CASCODE_A = {"C": Unit(10, "boost", "gp", "fold_a")}
+CASCODE_B = {"C": Unit(10, "boost_b", "mirror", "fold_b")}
+CASCODE_A = {"C": Unit(10, "boost_a", "gp", "fold_a")}
 MIRROR = {"A": Unit(2, "mirror", "vdd", "mir_a"), "B": Unit(2, "mirror", "vdd", "mir_b"), "d": dummy("vdd")}
 MIRROR_CASCODE_B = {"C": Unit(36, "vcp", "mir_b", "mirror")}
 MIRROR_CASCODE_A = {"C": Unit(36, "vcp", "mir_a", "gp")}
 
-BOOST_CAP = {"K": Unit(1, "boost", "vss", "vss")}
-BOOST_TAIL = {"T": Unit(1, "vbn", "vss", "boost_tail")}
-BOOST_PAIR = {"A": Unit(1, "shift_a", "boost_tail", "boost"), "B": Unit(1, "shift_b", "boost_tail", "boost_mirror", "above")}
-BOOST_LOAD = {"D": Unit(1, "boost_mirror", "vdd", "boost_mirror"), "L": Unit(1, "boost_mirror", "vdd", "boost")}
-SHIFT_SOURCE = {"a": Unit(1, "vbp", "vdd", "shift_a"), "b": Unit(1, "vbp", "vdd", "shift_b")}
+BOOST_PAIR_A = {"A": Unit(1, "shift_a", "boost_tail_a", "boost_a"), "B": Unit(1, "shift_r", "boost_tail_a", "boost_mirror", "above")}
+BOOST_PAIR_B = {"A": Unit(1, "shift_b", "boost_tail_b", "boost_b"), "B": Unit(1, "shift_r", "boost_tail_b", "boost_mirror", "above")}
+BOOST_TAIL_A = {"T": Unit(1, "vbn", "vss", "boost_tail_a")}
+BOOST_TAIL_B = {"T": Unit(1, "vbn", "vss", "boost_tail_b")}
+BOOST_CAP_A = {"K": Unit(1, "boost_a", "vss", "vss")}
+BOOST_CAP_B = {"K": Unit(1, "boost_b", "vss", "vss")}
+BOOST_LOAD = {"a": Unit(1, "boost_mirror", "vdd", "boost_a"), "D": Unit(1, "boost_mirror", "vdd", "boost_mirror"),
+              "b": Unit(1, "boost_mirror", "vdd", "boost_b")}
+FOLD_REF = {"R": Unit(1, "vcn", "fold_ref", "vdd")}
+FOLD_REF_SINK = {"S": Unit(1, "vbn", "vss", "fold_ref")}
+SHIFT_SOURCE = {"a": Unit(1, "vbp", "vdd", "shift_a"), "r": Unit(1, "vbp", "vdd", "shift_r"), "b": Unit(1, "vbp", "vdd", "shift_b")}
 SHIFT_A = {"S": Unit(4, "fold_a", "shift_a", "vss")}
 SHIFT_B = {"S": Unit(4, "fold_b", "shift_b", "vss")}
+SHIFT_R = {"S": Unit(4, "fold_ref", "shift_r", "vss")}
 
 # the replica is one more finger of the output nmos, drawn beside it
 OUTPUT_N = {"O": Unit(15, "gn", "vss", "line"), "R": Unit(1, "rep_gate", "vss", "rep_drain", "above"), "d": dummy("vss")}
@@ -260,26 +267,33 @@ mirror_cascode_a = Group("pmos", mirror_cascode_b.x1 + 1.5, 45.9, 0.3, 4.4, "C",
 pmos_right = max(mirror_2.x1, mirror_cascode_a.x1)
 top_rail = tap("ntap1", 0.6, 51.0, pmos_right - 0.6)
 
-# cascodes and the fold_a booster, in the middle of the fold stage
+# cascodes and their boosters, in the middle of the fold stage; each booster's tail sits beside
+# its pair with the tail track level with the pair's
 
 cascode_b = Group("nmos", sinks_1.x1 + 1.5, 2.5, 0.3, 4.0, "C", CASCODE_B, ["mirror", "fold_b"])
-boost_cap = Group("nmos", cascode_b.x1 + 1.5, 2.5, 6.0, 6.0, "K", BOOST_CAP, ["vss"])
-boost_tail = Group("nmos", boost_cap.x1 + 1.5, 2.5, 3.0, 2.4, "T", BOOST_TAIL, ["vss", "boost_tail"])
+boost_pair_b = Group("nmos", cascode_b.x1 + 1.5, 2.5, 2.0, 4.0, "ABBA", BOOST_PAIR_B, ["boost_tail_b", "boost_b", "boost_mirror"])
+boost_tail_b = Group("nmos", boost_pair_b.x1 + 1.5, 2.5, 3.0, 2.4, "T", BOOST_TAIL_B, ["boost_tail_b", "vss", None], span=4.0)
 cascode_a = Group("nmos", sinks_2.x1 + 1.5, 10.0, 0.3, 4.0, "C", CASCODE_A, ["gp", "fold_a"])
-boost_pair = Group("nmos", cascode_a.x1 + 1.5, 10.0, 2.0, 4.0, "ABBA", BOOST_PAIR, ["boost_tail", "boost", "boost_mirror"])
-nmos_right = max(boost_tail.x1, boost_pair.x1)
+boost_pair_a = Group("nmos", cascode_a.x1 + 1.5, 10.0, 2.0, 4.0, "ABBA", BOOST_PAIR_A, ["boost_tail_a", "boost_a", "boost_mirror"])
+boost_tail_a = Group("nmos", boost_pair_a.x1 + 1.5, 10.0, 3.0, 2.4, "T", BOOST_TAIL_A, ["boost_tail_a", "vss", None], span=4.0)
+fold_ref_sink = Group("nmos", boost_tail_a.x1 + 1.5, 10.0, 3.0, 1.2, "S", FOLD_REF_SINK, ["vss", "fold_ref"])
+fold_ref = Group("nmos", fold_ref_sink.x1 + 1.5, 10.0, 0.3, 1.2, "R", FOLD_REF, ["vdd", "fold_ref"])
+nmos_right = max(boost_tail_b.x1, fold_ref.x1)
 middle_rail = tap("ptap1", 0.3, 16.9, nmos_right + 0.5)
 
-# each follower sits in its own well, tied to its source, with the tie on the far side from the other
-shift_a_rail = tap("ntap1", boost_pair.x0, 19.4, 10.0, vertical=True)
-shift_a = Group("pmos", boost_pair.x0 + 1.6, 20.0, 0.5, 4.0, "S", SHIFT_A, ["shift_a", "vss"])
-rect("nwell", boost_pair.x0 - 0.6, 18.8, shift_a.x1 + 0.5, 30.3)
-shift_b = Group("pmos", shift_a.x1 + 2.9, 20.0, 0.5, 4.0, "S", SHIFT_B, ["shift_b", "vss"])
-shift_b_rail = tap("ntap1", shift_b.x1 + 0.8, 19.4, 10.0, vertical=True)
-rect("nwell", shift_b.x0 - 0.6, 18.8, shift_b.x1 + 2.3, 30.3)
+# followers, each in its own well tied to its source, between the booster capacitors
+boost_cap_a = Group("nmos", cascode_a.x0 + 1.0, 20.0, 6.0, 6.0, "K", BOOST_CAP_A, ["vss"])
+shifts = []
+for number, table in enumerate((SHIFT_B, SHIFT_R, SHIFT_A)):
+    group = Group("pmos", boost_pair_a.x0 + 0.4 + 6.82 * number, 20.0, 0.5, 4.0, "S", table, [table["S"].even, "vss"])
+    rail = tap("ntap1", group.x0 + 0.4, 24.8, 3.0)
+    rect("nwell", group.x0 - 0.6, 18.8, group.x1 + 0.6, 26.6)
+    shifts.append((group, rail))
+(shift_b, shift_b_rail), (shift_r, shift_r_rail), (shift_a, shift_a_rail) = shifts
+boost_cap_b = Group("nmos", shift_a.x1 + 1.6, 20.0, 6.0, 6.0, "K", BOOST_CAP_B, ["vss"])
 
-shift_source = Group("pmos", pmos_right + 1.6, 34.0, 2.0, 4.0, "ab", SHIFT_SOURCE, ["vdd", "shift_a", "shift_b"])
-boost_load = Group("pmos", shift_source.x1 + 1.5, 34.0, 1.0, 2.0, "DL", BOOST_LOAD, ["vdd", "boost_mirror", "boost"])
+shift_source = Group("pmos", pmos_right + 1.6, 34.0, 2.0, 4.0, "arb", SHIFT_SOURCE, ["vdd", "shift_a", "shift_r", "shift_b"])
+boost_load = Group("pmos", shift_source.x1 + 1.5, 34.0, 1.0, 2.0, "aDDb", BOOST_LOAD, ["vdd", "boost_mirror", "boost_a", "boost_b"])
 rect("nwell", 15.9, 19.2, tail.x1 + 0.6, 33.0)
 rect("nwell", 0.2, 32.9, pmos_right + 0.6, 52.3)
 booster_rail = tap("ntap1", shift_source.x0, 38.9, boost_load.x1 - shift_source.x0)
@@ -288,7 +302,7 @@ rect("nwell", pmos_right, 33.3, boost_load.x1 + 0.6, 40.6)
 # capacitors
 
 CAP = 25.8
-cap_x = max(nmos_right, shift_b.x1 + 2.3, boost_load.x1 + 0.6) + 2.6
+cap_x = max(nmos_right, boost_cap_b.x1, boost_load.x1 + 0.6) + 2.6
 capacitor(cap_x, 0.6, CAP)
 capacitor(cap_x, 28.4, CAP)
 
@@ -347,37 +361,65 @@ join("m3", [tail.at("vdd", 30.0), (30.0, tail_rail, "m2"), mirror_1.at("vdd", 30
 join("m3", [tail.at("vbp", 25.0), (25.0, vbp_top, "m4")])
 join("m3", [(27.0, mirror_cascode_b.bus["vcp"][0], "m2"), (27.0, vcp_top, "m4")])
 
-# cascodes and booster
+# cascodes and boosters
 x = cascode_b.x0
 join("m3", [cascode_b.at("mirror", x + 0.5), mirror_1.at("mirror", x + 0.5), mirror_2.at("mirror", x + 0.5)])
-via(x + 3.0, cascode_b.bus["vcn"][0], "m1", "m3")
 join("m3", [cascode_a.at("gp", x + 6.5), mirror_cascode_a.at("gp", x + 6.5)])
 join("m4", [cascode_a.at("fold_a", x + 5.0), (cap_x - 2.0, cascode_a.track["fold_a"], "tm1")])
 top_plate(cap_x, 0.6, CAP, cap_x - 2.0, cascode_a.track["fold_a"])
-join("m3", [(x + 11.5, cascode_a.track["fold_a"], "m4"), shift_a.at("fold_a", x + 11.5)])
-join("m4", [cascode_b.at("fold_b", x + 5.0), (x + 18.0, cascode_b.track["fold_b"], "m3")])
-join("m3", [(x + 18.0, cascode_b.track["fold_b"], "m4"), shift_b.at("fold_b", x + 18.0)])
-join("m2", [cascode_a.at("boost", x + 6.0), (x + 9.5, cascode_a.bus["boost"][0], "m3")])
-join("m3", [boost_cap.at("boost", x + 9.5), (x + 9.5, cascode_a.bus["boost"][0], "m3"), boost_pair.at("boost", x + 9.5),
-            (x + 9.5, 32.2, "m4")])
-join("m4", [(x + 9.5, 32.2, "m3"), (x + 22.6, 32.2, "m3")])
-join("m3", [(x + 22.6, 32.2, "m4"), boost_load.at("boost", x + 22.6)])
-join("m3", [boost_pair.at("boost_mirror", x + 21.2), (x + 21.2, boost_load.bus["boost_mirror"][0], "m1"),
-            boost_load.at("boost_mirror", x + 21.2)])
-join("m3", [boost_tail.at("boost_tail", x + 19.5), boost_pair.at("boost_tail", x + 19.5)])
-join("m3", [boost_pair.at("shift_a", x + 13.5), shift_a.at("shift_a", x + 13.5), shift_source.at("shift_a", x + 13.5)])
-join("m3", [boost_pair.at("shift_b", x + 17.0), shift_b.at("shift_b", x + 17.0), shift_source.at("shift_b", x + 17.0)])
-wire("m2", shift_a_rail, shift_a.track["shift_a"], shift_a.x0, shift_a.track["shift_a"])
-wire("m2", shift_b.x1, shift_b.track["shift_b"], shift_b_rail, shift_b.track["shift_b"])
-join("m3", [(x + 10.5, middle_rail, "m2"), shift_a.at("vss", x + 10.5)])
-join("m3", [(x + 20.2, middle_rail, "m2"), shift_b.at("vss", x + 20.2)])
-join("m3", [(x + 14.5, bottom_rail, "m2"), boost_cap.at("vss", x + 14.5)])
-join("m3", [(x + 20.3, bottom_rail, "m2"), boost_tail.at("vss", x + 20.3)])
-join("m4", [(20.0, 1.2, "m3"), (x + 18.7, 1.2, "m3")])
-join("m3", [(x + 18.7, 1.2, "m4"), boost_tail.at("vbn", x + 18.7)])
+join("m4", [cascode_b.at("fold_b", x + 5.0), (x + 10.0, cascode_b.track["fold_b"], "m3")])
+wire("m2", boost_pair_a.x1, boost_pair_a.track["boost_tail_a"], boost_tail_a.x0, boost_tail_a.track["boost_tail_a"])
+wire("m2", boost_pair_b.x1, boost_pair_b.track["boost_tail_b"], boost_tail_b.x0, boost_tail_b.track["boost_tail_b"])
+wire("m2", fold_ref_sink.x1, fold_ref.track["fold_ref"], fold_ref.x0, fold_ref.track["fold_ref"])
+
+# Metal3 columns and Metal4 rows of the booster nets, left to right
+street = {"vbn": 1.2, "boost_b": 8.2, "shift_a": 15.3, "fold_ref": 16.3, "boost_mirror": 29.0, "boost_a": 30.0, "shift_b": 31.0}
+join("m3", [cascode_a.at("boost_a", x + 4.0), boost_cap_a.at("boost_a", x + 4.0)])
+join("m2", [cascode_a.at("boost_a", x + 6.5), (x + 8.55, cascode_a.bus["boost_a"][0], "m3")])
+join("m3", [(x + 8.55, cascode_a.bus["boost_a"][0], "m2"), boost_pair_a.at("boost_a", x + 8.55)])
+join("m2", [cascode_b.at("boost_b", x + 6.5), (x + 8.55, cascode_b.bus["boost_b"][0], "m3")])
+join("m3", [(x + 8.55, cascode_b.bus["boost_b"][0], "m2"), boost_pair_b.at("boost_b", x + 8.55), (x + 8.55, street["boost_b"], "m4")])
+join("m3", [(x + 9.2, middle_rail, "m2"), shift_b.at("vss", x + 9.2)])
+join("m3", [(x + 10.0, cascode_b.track["fold_b"], "m4"), shift_b.at("fold_b", x + 10.0)])
+join("m3", [boost_pair_b.at("shift_b", x + 11.5), shift_b.at("shift_b", x + 11.5), (x + 11.5, shift_b_rail, "m2"),
+            (x + 11.5, street["shift_b"], "m4")])
+join("m3", [boost_pair_b.at("boost_mirror", x + 13.0), boost_pair_a.at("boost_mirror", x + 13.0),
+            (x + 13.0, street["boost_mirror"], "m4")])
+join("m3", [(x + 14.0, street["shift_b"], "m4"), shift_source.at("shift_b", x + 14.0)])
 join("m3", [shift_source.at("vbp", x + 15.0), (x + 15.0, vbp_top, "m4")])
-join("m3", [shift_source.at("vdd", x + 18.5), (x + 18.5, booster_rail, "m2"), (x + 18.5, vdd_top, "m4")])
-join("m3", [boost_load.at("vdd", x + 24.2), (x + 24.2, booster_rail, "m2"), (x + 24.2, vdd_top, "m4")])
+join("m3", [(x + 16.0, middle_rail, "m2"), shift_r.at("vss", x + 16.0)])
+join("m3", [(x + 17.0, street["fold_ref"], "m4"), shift_r.at("fold_ref", x + 17.0)])
+join("m3", [boost_pair_b.at("shift_r", x + 18.5), boost_pair_a.at("shift_r", x + 18.5), shift_r.at("shift_r", x + 18.5),
+            (x + 18.5, shift_r_rail, "m2"), shift_source.at("shift_r", x + 18.5)])
+join("m3", [shift_source.at("vdd", x + 19.5), (x + 19.5, booster_rail, "m2"), (x + 19.5, vdd_top, "m4")])
+join("m3", [boost_pair_a.at("shift_a", x + 20.0), (x + 20.0, street["shift_a"], "m4")])
+join("m3", [boost_pair_a.at("boost_a", x + 21.0), (x + 21.0, street["boost_a"], "m4")])
+join("m3", [(x + 22.7, street["shift_a"], "m4"), shift_a.at("shift_a", x + 22.7), shift_source.at("shift_a", x + 22.7)])
+join("m3", [boost_tail_a.at("vss", x + 23.5), (x + 23.5, middle_rail, "m2")])
+join("m3", [(x + 24.0, street["vbn"], "m4"), boost_tail_b.at("vbn", x + 24.0), boost_tail_a.at("vbn", x + 24.0)])
+join("m3", [shift_a.at("shift_a", x + 24.0), (x + 24.0, shift_a_rail, "m2")])
+join("m3", [(x + 25.0, bottom_rail, "m2"), boost_tail_b.at("vss", x + 25.0)])
+join("m3", [(x + 25.5, cascode_a.track["fold_a"], "m4"), shift_a.at("fold_a", x + 25.5)])
+join("m3", [(x + 26.0, street["boost_a"], "m4"), boost_load.at("boost_a", x + 26.0)])
+join("m3", [(x + 26.5, middle_rail, "m2"), shift_a.at("vss", x + 26.5)])
+join("m3", [(x + 27.0, street["boost_mirror"], "m4"), (x + 27.0, boost_load.bus["boost_mirror"][0], "m1"),
+            boost_load.at("boost_mirror", x + 27.0)])
+join("m3", [(x + 29.0, street["boost_b"], "m4"), boost_cap_b.at("boost_b", x + 29.0), boost_load.at("boost_b", x + 29.0)])
+join("m2", [boost_tail_a.at("vbn", x + 25.5), fold_ref_sink.at("vbn", x + 28.5)])
+join("m3", [fold_ref_sink.at("vss", x + 30.5), (x + 30.5, middle_rail, "m2")])
+join("m3", [(x + 31.0, middle_rail, "m2"), boost_cap_b.at("vss", x + 31.0)])
+join("m3", [boost_load.at("vdd", x + 32.0), (x + 32.0, booster_rail, "m2"), (x + 32.0, vdd_top, "m4")])
+join("m3", [(x + 32.5, fold_ref.track["fold_ref"], "m2"), (x + 32.5, street["fold_ref"], "m4")])
+vcn_x = fold_ref.bus["vcn"][1] + 0.1
+via(vcn_x, fold_ref.bus["vcn"][0], "m1", "m3")
+join("m3", [fold_ref.at("vdd", x + 34.0), (x + 34.0, vdd_top, "m4")])
+join("m3", [(x + 2.0, middle_rail, "m2"), boost_cap_a.at("vss", x + 2.0)])
+for net, (start, end) in {"vbn": (20.0, x + 24.0), "fold_b": (x + 5.0, x + 10.0), "boost_b": (x + 8.55, x + 29.0),
+                          "shift_a": (x + 20.0, x + 22.7), "fold_ref": (x + 17.0, x + 32.5),
+                          "boost_mirror": (x + 13.0, x + 27.0), "boost_a": (x + 21.0, x + 26.0),
+                          "shift_b": (x + 11.5, x + 14.0)}.items():
+    if net in street:
+        join("m4", [(start, street[net], "m3"), (end, street[net], "m3")])
 join("m5", [(mirror_cascode_a.x1, mirror_cascode_a.track["gp"], "m2"), (cap_x, mirror_cascode_a.track["gp"], "m5")])
 
 # output stage and replica
@@ -419,7 +461,7 @@ for net, x, y, metal in [("vdd", cap_x, vdd_top, "m4"), ("vss", 45.0, bottom_rai
                          ("inn", 9.6, 27.0, "m3"), ("line", right, output_n.track["line"], "m5"),
                          ("fold_a", cap_x - 3.0, cascode_a.track["fold_a"], "m4"), ("fold_b", 7.8, 18.5, "m3"),
                          ("gp", right, output_p.bus["gp"][0], "m5"), ("vbn", 20.0, 6.0, "m3"),
-                         ("vcn", cascode_b.x0 + 3.0, cascode_b.bus["vcn"][0], "m3"), ("vbp", cap_x, vbp_top, "m4"),
+                         ("vcn", vcn_x, fold_ref.bus["vcn"][0], "m3"), ("vbp", cap_x, vbp_top, "m4"),
                          ("vcp", cap_x, vcp_top, "m4"), ("irep", right + 8.0, replica_cascode.track["irep"], "m3")]:
     label(net, x, y, metal)
 
