@@ -414,12 +414,10 @@ vcn_x = fold_ref.bus["vcn"][1] + 0.1
 via(vcn_x, fold_ref.bus["vcn"][0], "m1", "m3")
 join("m3", [fold_ref.at("vdd", x + 34.0), (x + 34.0, vdd_top, "m4")])
 join("m3", [(x + 2.0, middle_rail, "m2"), boost_cap_a.at("vss", x + 2.0)])
-for net, (start, end) in {"vbn": (20.0, x + 24.0), "fold_b": (x + 5.0, x + 10.0), "boost_b": (x + 8.55, x + 29.0),
-                          "shift_a": (x + 20.0, x + 22.7), "fold_ref": (x + 17.0, x + 32.5),
-                          "boost_mirror": (x + 13.0, x + 27.0), "boost_a": (x + 21.0, x + 26.0),
-                          "shift_b": (x + 11.5, x + 14.0)}.items():
-    if net in street:
-        join("m4", [(start, street[net], "m3"), (end, street[net], "m3")])
+for net, (start, end) in {"vbn": (20.0, x + 24.0), "boost_b": (x + 8.55, x + 29.0), "shift_a": (x + 20.0, x + 22.7),
+                          "fold_ref": (x + 17.0, x + 32.5), "boost_mirror": (x + 13.0, x + 27.0),
+                          "boost_a": (x + 21.0, x + 26.0), "shift_b": (x + 11.5, x + 14.0)}.items():
+    join("m4", [(start, street[net], "m3"), (end, street[net], "m3")])
 join("m5", [(mirror_cascode_a.x1, mirror_cascode_a.track["gp"], "m2"), (cap_x, mirror_cascode_a.track["gp"], "m5")])
 
 # output stage and replica
