@@ -1,29 +1,35 @@
 .subckt clasp_bias vdd vss ibias vbn vcn vbp vcp irep itrim
 
-* input reference
-XMref ibias ibias vss vss sg13_lv_nmos w=6u l=3u ; 10 uA, one folding-sink unit
+* reference stack
+* The nmos cascode gates take ibias, one cascode vgs above the reference gate, so every
+* cascoded sink sits at the reference's own drain voltage and the network starts on ibias alone.
+XMref_casc ibias ibias ref vss sg13_lv_nmos w=2u l=0.5u m=7 ; seven cascode units, low vdsat for the headroom under vbp at ss_cold
+XMref ref ref vss vss sg13_lv_nmos w=3u l=6u m=7 ; seven units of 1.43 uA, density chosen so that the sinks keep 50 mV at ss_cold and ff_hot
 
-* tail bias, uncascoded so that the network starts by itself
-XMbp_sink vbp ibias vss vss sg13_lv_nmos w=5.6u l=3u ; narrower to offset the gain of its higher drain
+* tail bias
+XMbp_sink bp_x ref vss vss sg13_lv_nmos w=3u l=6u m=7 ; 10 uA, seven reference units
+XMbp_casc vbp ibias bp_x vss sg13_lv_nmos w=2u l=0.5u m=7 ; as the reference cascode
 XMbp_diode vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u m=5 ; five tail units at 10 uA
 
 * cascode gate, one cascode vgs above a resistor drop that sets the folding nodes
-XMcn_src vcn vbp vdd vdd sg13_lv_pmos w=4u l=2u m=5 ; 10 uA, five tail units
+XMcn_src vcn vbp vdd vdd sg13_lv_pmos w=4u l=2u m=5 ; 10 uA, five tail units, no room for a cascode at ss_cold
 XMcn_diode vcn vcn cn_x vss sg13_lv_nmos w=4u l=0.4u m=2 ; folded-cascode fingers near their density
 XRcn_fold cn_x vss vss rppd w=0.5u l=55u ; 31 kOhm, 0.31 V at the folding nodes
 
 * folding sink gate
-XMbn_src vbn vbp vdd vdd sg13_lv_pmos w=4u l=2u m=5 ; 10 uA, five tail units
+XMbn_src bn_x vbp vdd vdd sg13_lv_pmos w=4u l=2u m=5 ; 10 uA, five tail units
+XMbn_casc vbn vcp bn_x vdd sg13_lv_pmos w=26.4u l=0.3u ng=6 m=3 ; a third of the vcp diode's density, so bn_x sits about 0.3 V below vdd
 XMbn vbn vbn vss vss sg13_lv_nmos w=6u l=3u ; one folding-sink unit
 
 * mirror cascode gate
 XRcp_mirror vdd cp_x vss rppd w=0.5u l=50u ; 28 kOhm, 0.28 V across the mirror devices
 XMcp_diode vcp vcp cp_x vdd sg13_lv_pmos w=26.4u l=0.3u ng=6 ; mirror-cascode fingers at their density
-XMcp_sink vcp ibias vss vss sg13_lv_nmos w=6u l=3u ; 10 uA copy of the reference
+XMcp_sink vcp ref vss vss sg13_lv_nmos w=3u l=6u m=7 ; 10 uA, seven reference units, no room for a cascode under vcp
 
 * replica current
-XMrep irep vbp vdd vdd sg13_lv_pmos w=4u l=2u m=5 ; 10 uA to the output replica
+XMrep irep vbp vdd vdd sg13_lv_pmos w=4u l=2u m=5 ; 10 uA to the output replica, no room for a cascode under irep
 
 * trim reference
-XMtr_sink itrim ibias vss vss sg13_lv_nmos w=1.9u l=3u ; about 2.8 uA, a 0.5 mV step with gm1 near 178 uS
+XMtr_sink tr_x ref vss vss sg13_lv_nmos w=3u l=6u m=2 ; 2.86 uA in two reference units, a 0.5 mV step with gm1 near 178 uS
+XMtr_casc itrim ibias tr_x vss sg13_lv_nmos w=2u l=0.5u m=2 ; two cascode units
 .ends clasp_bias
