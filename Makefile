@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/clasp.toml
 
-.PHONY: all rtl test signoff check macro oplist datasheet kit-rules clean
+.PHONY: all rtl test signoff check macro oplist crossings datasheet kit-rules clean
 
 all: rtl
 
@@ -29,6 +29,21 @@ oplist:
 	$(SIGNOFF) sim $(CONFIG) oplist --corner ss_cold --schematic --at vthr=0.2,0.35 --out build/oplist_ss_cold
 	$(SIGNOFF) sim $(CONFIG) oplist --corner ff_hot --schematic --at vthr=0.2,0.35 --out build/oplist_ff_hot
 	cat build/oplist_*/spec/oplist/*/command.log
+
+# crossings of the supply, temperature and passive ranges beyond the macro's four corners
+CROSSING_CORNERS := ss_cold_high ff_hot_low ff_cold_high ss_hot_bcs ff_hot_wcs
+CROSSING_BENCHES := loop quiescent oplist dac mode
+CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),crossing-$(bench)-$(corner)))
+
+crossings: $(CROSSING_RUNS)
+	cat $(foreach run,$(CROSSING_RUNS),build/crossings/$(run:crossing-%=%)/spec/table.md)
+
+crossing-oplist-%:
+	$(SIGNOFF) sim design/crossings.toml oplist --corner $* --schematic --at vthr=0.2,0.35 -j 1 --out build/crossings/oplist-$*
+	cat build/crossings/oplist-$*/spec/oplist/*/command.log
+
+crossing-%:
+	$(SIGNOFF) sim design/crossings.toml $(firstword $(subst -, ,$*)) --corner $(patsubst $(firstword $(subst -, ,$*))-%,%,$*) --schematic -j 1 --out build/crossings/$*
 
 datasheet:
 	$(PYTHON) -m clasp.datasheet build/signoff/clasp doc/plots

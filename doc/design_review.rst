@@ -90,3 +90,19 @@ fix, and the run or row that now covers it. Status is that of the schematic runs
        0.8 mV and requires ``done``.
      - Rows trim_step_mean, trim_step_carry, trim_span_low, trim_span_high, macro_trim_done and
        macro_trimmed_offset, met.
+   * - C2
+     - The bias mirrors are simple, with one NMOS narrowed (5.6 um against 6 um) to offset
+       channel-length modulation at one operating point, so the tail, sink, replica and trim
+       currents move with supply and corner (tail bias 9.44 to 10.36 uA, trim reference 2.48 to
+       3.13 uA over the four corners in the listing of the simple mirrors).
+     - medium
+     - A diode-connected cascode stack under ``ibias`` biases cascoded NMOS mirrors of whole
+       reference units, and ``vcp`` biases the cascode of the ``vbn`` source. The ``vcp`` sink
+       and the ``vcn`` and ``irep`` sources stay simple for lack of room at ss_cold, as do the
+       vbp and vbn mirrors of the drawn core. The operating-point listing names each with the
+       voltage that stops it.
+     - ``make oplist``: every device of clasp_bias keeps 58 mV or more at ss_cold and ff_hot.
+       With the ss_hot listing, the tail bias stays within 9.88 to 10.01 uA and the trim
+       reference within 2.82 to 2.86 uA. ``signoff sim`` of loop, psrr, supply, quiescent and
+       startup at the four corners and of trim at tt (4 samples): every row met, psrr_dc
+       (stretch) missed at 42.0 to 47.5 dB, 0.4 to 0.9 dB below the simple mirrors.
