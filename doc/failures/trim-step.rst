@@ -10,6 +10,7 @@ Cause
   the trim sink in a narrow finger, whose current per unit width is lower.
 
 Fix
-  The trim sink is 1.9 um wide and gives about 2.8 uA, which puts the step at 0.5 mV and both ends
-  within 0.4 mV of 15.75 mV at tt. The rows trim_step_mean, trim_step_carry, trim_span_low and
-  trim_span_high hold the step and span to the trim-code table.
+  The trim sink is two of the seven reference units, cascoded, and gives 2.86 uA, which puts the
+  step at 0.5 mV and both ends within 0.35 mV of 15.75 mV at tt (``signoff sim signoff/clasp.toml
+  trim --corner tt --samples 4``, schematic). The rows trim_step_mean, trim_step_carry,
+  trim_span_low and trim_span_high hold the step and span to the trim-code table.
