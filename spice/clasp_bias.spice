@@ -32,4 +32,13 @@ XMrep irep vbp vdd vdd sg13_lv_pmos w=4u l=2u m=5 ; 10 uA to the output replica,
 * trim reference
 XMtr_sink tr_x ref vss vss sg13_lv_nmos w=3u l=6u m=2 ; 2.86 uA in two reference units, a 0.5 mV step with gm1 near 178 uS
 XMtr_casc itrim ibias tr_x vss sg13_lv_nmos w=2u l=0.5u m=2 ; two cascode units
+
+* estimated wire loads, about 100 um of bias line to the core and the dac
+Xwire_vbp vbp vss cparasitic c=20f
+Xwire_vbn vbn vss cparasitic c=20f
+Xwire_vcn vcn vss cparasitic c=20f
+Xwire_vcp vcp vss cparasitic c=20f
+Xwire_irep irep vss cparasitic c=20f
+Xwire_itrim itrim vss cparasitic c=20f
+Xwire_ibias ibias vss cparasitic c=20f
 .ends clasp_bias

@@ -76,4 +76,13 @@ XMhold_n_n2 hold_n_s hold vss vss sg13_lv_nmos w=0.5u l=0.13u   $ minimum logic
 XMout_p cmp hold_n vdd vdd sg13_lv_pmos w=1u l=0.13u   $ drives the bridge and wiring
 XMout_n cmp hold_n vss vss sg13_lv_nmos w=0.5u l=0.13u   $ matched to the pmos strength
 
+* estimated wire loads
+Xwire_inp inp vss cparasitic c=10f ; about 50 um to the core
+Xwire_inn inn vss cparasitic c=10f ; about 50 um to the core
+Xwire_thr thr vss cparasitic c=10f
+Xwire_sense sense vss cparasitic c=10f
+Xwire_line line vss cparasitic c=10f
+Xwire_cmp cmp vss cparasitic c=5f
+Xwire_strobe strobe vss cparasitic c=5f
+
 .ends clasp_mode

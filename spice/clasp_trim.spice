@@ -59,4 +59,17 @@ XSTD vss trim dt vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum
 XCA fold_a vcasc sum_a sum_a sg13_lv_pmos w=2u l=0.5u ; about 2 ff of drain on fold_a, own well for a low vsg
 XCB fold_b vcasc sum_b sum_b sg13_lv_pmos w=2u l=0.5u ; about 2 ff of drain on fold_b, own well for a low vsg
 
+* estimated wire loads
+Xwire_sum_a sum_a vss cparasitic c=10f ; joins 32 switch drains
+Xwire_sum_b sum_b vss cparasitic c=10f ; joins 33 switch drains
+Xwire_fold_a fold_a vss cparasitic c=10f ; about 50 um to the core
+Xwire_fold_b fold_b vss cparasitic c=10f ; about 50 um to the core
+Xwire_c0 c0 vss cparasitic c=5f
+Xwire_c1 c1 vss cparasitic c=5f
+Xwire_c2 c2 vss cparasitic c=5f
+Xwire_c3 c3 vss cparasitic c=5f
+Xwire_c4 c4 vss cparasitic c=5f
+Xwire_c5 c5 vss cparasitic c=5f
+Xwire_trim trim vss cparasitic c=5f
+
 .ends
