@@ -29,9 +29,9 @@ build/crossings/BENCH-CORNER:
 | clasp_trim | dac (benches/blocks/dac.sp) | none |
 | clasp_mode | mode (benches/blocks/mode.sp) | none |
 
-Every figure below is from that single run of `make -k -j3 crossings` on the schematic netlists
-(no extracted layout), with the bias network of the section Bias network in the operating-point
-listing. All 25 runs finished without an error.
+Every figure below is from one run of `make -k -j3 crossings` at commit 3d81cde, on the schematic
+netlists (no extracted layout), with both cascode boosters in clasp_fold and the cascoded bias of
+the operating-point listing. All 25 runs finished without an error, in 2 min 32 s.
 
 ## Rows
 
@@ -39,13 +39,13 @@ Each entry is the worse of the two thresholds, and the quiescent current gives b
 
 | Row | Limit | ss_cold_high | ff_hot_low | ff_cold_high | ss_hot_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|---|
-| ugb | at least 15 MHz | 25.51 | 21.54 | 29.54 | 21.25 | 18.77 |
-| phase_margin | at least 55 deg | 65.36 | 60.07 | 59.14 | 59.43 | 66.90 |
-| buffer_pole | at least 5 | 6.95 | 7.61 | 7.30 | 7.52 | 7.09 |
-| dc_gain | at least 70 dB | 85.56 | 72.48 | 83.37 | 73.52 | 72.43 |
+| ugb | at least 15 MHz | 24.48 | 20.82 | 28.48 | 20.54 | 17.92 |
+| phase_margin | at least 55 deg | 65.72 | 61.17 | 60.02 | 60.71 | 67.33 |
+| buffer_pole | at least 5 | 7.39 | 8.01 | 7.70 | 7.93 | 7.58 |
+| dc_gain | at least 70 dB | 85.28 | 72.29 | 83.16 | 73.56 | 72.13 |
 | quiescent_current | 120 to 180 uA | 144.9 to 145.2 | 146.9 to 147.2 | 145.9 to 146.2 | 144.6 to 144.9 | 148.6 to 148.9 |
 
-Every row is met at every crossing. The DC loop gain comes within 2.5 dB of its limit at ff_hot_low
+Every row is met at every crossing. The DC loop gain comes within 2.3 dB of its limit at ff_hot_low
 and ff_hot_wcs (thr = 0.2 V).
 
 ## Operating point
@@ -55,27 +55,25 @@ DAC's units and cascodes. Gate capacitors, switches and logic are not counted.
 
 | Corner | Smallest in clasp_bias | Smallest in the core | `gp` position |
 |---|---|---|---|
-| ss_cold_high | 143 mV, Mrep | 62 mV, Mhold_line | 0.48 to 0.50 |
-| ff_hot_low | 56 mV, Mrep | 27 mV, Msink_b (Mboost_in 28 mV, Mmir 31 mV) | 0.69 to 0.73 |
-| ff_cold_high | 109 mV, Mrep | 76 mV, Mhold_line | 0.65 to 0.67 |
-| ss_hot_bcs | 40 mV, Mrep | 8 mV, Msink_a and Msink_b (Mmir 20 mV) | 0.39 to 0.43 |
-| ff_hot_wcs | 60 mV, Mref | -15 mV, Mmc_a and Mmc_b (Mina 10 mV) | 0.81 to 0.83 |
+| ss_cold_high | 143 mV, Mrep | 61 mV, Mhold_line | 0.48 to 0.50 |
+| ff_hot_low | 56 mV, Mrep | 30 mV, Mmir_b (Mboost_in_a and Mboost_in_b 31 mV) | 0.68 to 0.72 |
+| ff_cold_high | 109 mV, Mrep | 75 mV, Mhold_line | 0.65 to 0.66 |
+| ss_hot_bcs | 40 mV, Mrep | 19 mV, Mmir_b (Mmir_a and Msink_a 20 mV) | 0.37 to 0.41 |
+| ff_hot_wcs | 60 mV, Mref | -15 mV, Mmc_a and Mmc_b | 0.81 to 0.83 |
 
 The two crossings of transistors against passives leave devices short of the 50 mV that the
 architecture's headroom rule asks for, and at ff_hot_wcs the fold-mirror cascodes Mmc_a and Mmc_b
-are 15 mV into triode. No row misses, but the dc_gain of 72.4 dB there is the lowest of any
-corner. The cause is in clasp_bias: the folding-node level is the drop across Rcn_fold and the
-fold mirror's drain voltage is the drop across Rcp_mirror, both rppd at 10 uA, and rppd moves
-+-10 % with its corner while the windows that these drops must hit move with the transistors.
+are 13 to 15 mV into triode. No row misses, but the dc_gain of 72.1 dB there is the lowest of any
+corner. The cause is in clasp_bias: the folding-node level follows the drop across Rcn_fold
+(through ``vcn`` and the cascode replica that sets fold_ref) and the fold mirror's drain voltage
+is the drop across Rcp_mirror, both rppd at 10 uA, and rppd moves +-10 % with its corner while the
+windows that these drops must hit move with the transistors.
 
-- ss_hot_bcs: the low resistors put the folding nodes at 0.24 V, 8 mV above the sinks' Vdsat,
-  and the fold mirror's source-drain voltage at 0.24 V, 20 mV above its Vdsat. Mrep in clasp_bias
-  sits on the same drop through the replica cascode and keeps 40 mV.
-- ff_hot_wcs: the high resistors lift the folding nodes to 0.34 V (0.29 V at ff_hot), which leaves
-  the input pair 10 mV, and widen the fold mirror's source-drain voltage to 0.31 V (0.26 V at
-  ff_hot), which leaves its cascodes none, because `gp` sits high in its window at fast and hot.
-  The simple `vcp` sink adds to this: its drain follows the supply, so it runs at 10.95 uA here,
-  and about 27 mV of the drop comes from that excess.
+- ss_hot_bcs: the low resistors put the folding nodes close to the sinks' Vdsat and the fold
+  mirror's source-drain voltage 19 to 20 mV above its Vdsat.
+- ff_hot_wcs: the high resistors widen the fold mirror's source-drain voltage, which leaves its
+  cascodes no room, because `gp` sits high in its window at fast and hot. The simple `vcp` sink
+  adds to this, because its drain follows the supply and it runs near 11 uA here.
 
 A single resistor value cannot serve both crossings, because each needs the drop moved the other
 way. The mend is a folding-node level and a mirror drop that follow the transistors instead of
@@ -84,19 +82,16 @@ Both crossings stay open.
 
 ## Trim DAC and mode latch
 
-These benches have no rows. The tt column is from `signoff sim signoff/clasp.toml dac --corner tt
---schematic` and `signoff sim signoff/clasp.toml mode --corner tt --schematic`.
+These benches have no rows. The DAC bench takes itrim from clasp_bias, as the buffer does, and the
+mode bench ramps the line through `thr` by about 0.5 mV a strobe and reads the input at the flip
+of `cmp` (no mismatch, so the figure is the latch's systematic offset and the bench's
+quantisation).
 
-| Figure | tt | ss_cold_high | ff_hot_low | ff_cold_high | ss_hot_bcs | ff_hot_wcs |
-|---|---|---|---|---|---|---|
-| DAC unit (nA) | 37.33 | 37.29 | 37.37 | 37.29 | 37.37 | 37.39 |
-| DAC nonlinearity (LSB) | 0.006 | 0.006 | 0.006 | 0.004 | 0.014 | 0.003 |
-| DAC unit shift, fold nodes 0.15 to 0.3 V (%) | 0.003 | 0.003 | 0.003 | 0.003 | 0.003 | 0.002 |
-| latch decisions correct (of 6) | 6 | 6 | 6 | 6 | 6 | 6 |
-| latch delay at 1 mV, the slower edge (ns) | 4.3 | 3.7 | 5.2 | 3.1 | 6.8 | 4.1 |
-| switch resistance at 0.35 V (Ohm) | 776 | 605 | 987 | 474 | 1635 | 545 |
-| `inn` step at the trim edges (mV) | 18 and 37 | 21 and 41 | 15 and 33 | 17 and 37 | 18 and 38 | 16 and 35 |
-| kickback on the line (mV) | 0.35 | 0.39 | 0.31 | 0.42 | 0.27 | 0.40 |
+| Figure | ss_cold_high | ff_hot_low | ff_cold_high | ss_hot_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|
+| DAC unit (nA) | 44.04 | 44.42 | 44.29 | 44.14 | 44.58 |
+| DAC nonlinearity (LSB) | 0.007 | 0.007 | 0.004 | 0.017 | 0.004 |
+| DAC unit shift, fold nodes 0.15 to 0.3 V (%) | 0.002 | 0.003 | 0.003 | 0.003 | 0.001 |
+| latch offset (mV) | 0.17 | 0.17 | 0.16 | 0.17 | 0.17 |
 
-Both blocks work at every crossing. Note that the DAC bench feeds its own 2.4 uA reference, so
-its unit is 37.3 nA, while clasp_bias sinks 2.86 uA from the DAC in the buffer (44.7 nA a unit).
+Both blocks work at every crossing.
