@@ -2,9 +2,11 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 from clasp.measure import MeasureError
+from clasp.waves import print_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["clasp_buffer"]
@@ -101,3 +103,14 @@ def need(values, *names):
     if missing:
         raise MeasureError(f"ngspice printed no value for {', '.join(missing)}")
     return [values[name] for name in names]
+
+
+def command(name, run):
+    """Entry of a command bench: run(folder) in $SIGNOFF_DIR, print its figures, exit 1 on any failure."""
+    try:
+        figures = run(Path(os.environ["SIGNOFF_DIR"]))
+    except (KeyError, MeasureError, ValueError, OSError, StopIteration) as error:
+        print(f"clasp.{name}: {error!r}", file=sys.stderr)
+        return 1
+    print_figures(figures or {})
+    return 0

@@ -2,10 +2,9 @@ import math
 import os
 import re
 import sys
-from pathlib import Path
 
 from clasp.measure import MeasureError
-from clasp.ngspice import buffer_devices, circuit, held_pins, need, simulate
+from clasp.ngspice import buffer_devices, circuit, command, held_pins, need, simulate
 
 MARGIN = 0.05
 
@@ -58,14 +57,5 @@ def run(folder):
     print(f"worst_margin_v = {worst:.4f}")
 
 
-def main():
-    try:
-        run(Path(os.environ["SIGNOFF_DIR"]))
-    except (KeyError, MeasureError, OSError, StopIteration) as error:
-        print(f"clasp.oplist: {error!r}", file=sys.stderr)
-        return 1
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(command("oplist", run))

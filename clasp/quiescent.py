@@ -1,10 +1,8 @@
 import os
 import sys
-from pathlib import Path
 
 from clasp.measure import MeasureError
-from clasp.ngspice import buffer_devices, circuit, held_pins, need, simulate
-from clasp.waves import print_figures
+from clasp.ngspice import buffer_devices, circuit, command, held_pins, need, simulate
 
 
 def output_nmos(devices):
@@ -33,15 +31,5 @@ def run(folder):
     return {"iq_ua": current * 1e6, "output_fingers": len(fingers)}
 
 
-def main():
-    try:
-        figures = run(Path(os.environ["SIGNOFF_DIR"]))
-    except (KeyError, MeasureError, OSError) as error:
-        print(f"clasp.quiescent: {error!r}", file=sys.stderr)
-        return 1
-    print_figures(figures)
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(command("quiescent", run))

@@ -1,10 +1,8 @@
 import os
 import sys
-from pathlib import Path
 
 from clasp.measure import MeasureError
-from clasp.ngspice import ROOT, circuit, held_pins, need, simulate
-from clasp.waves import print_figures
+from clasp.ngspice import ROOT, circuit, command, held_pins, need, simulate
 
 THRESHOLDS = [0.2, 0.275, 0.35]
 TABLE_CODES = [-32, -1, 0, 31]
@@ -157,16 +155,5 @@ def evaluate(code, searched, static):
     return figures
 
 
-def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        figures = run(folder)
-    except (KeyError, MeasureError, ValueError, OSError) as error:
-        print(f"clasp.trim: {error}", file=sys.stderr)
-        return 1
-    print_figures(figures)
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(command("trim", run))

@@ -3,9 +3,11 @@ Design review
 
 The plan was broken by concrete cases before any circuit was designed, and again by a second
 reading of the plan and the specification. The table keeps each case that held, its severity, the
-fix, and the run or row that now covers it. Status is that of the schematic runs of
-``signoff run signoff/clasp.toml`` at the four corners, except in rows C4 to C6, from the review
-of the first circuit, which name the single runs that their status comes from.
+fix, and the run or row that now covers it. Status is that of ``make check`` at commit 3d81cde,
+which runs ``signoff run`` on signoff/clasp_core.toml and signoff/clasp.toml. There every row
+simulates clasp_core as its extracted layout (capacitance only) and clasp_bias, clasp_trim and
+clasp_mode as schematics, at the four corners. Rows that name another run take their status from
+it.
 
 .. list-table::
    :header-rows: 1
@@ -71,16 +73,17 @@ of the first circuit, which name the single runs that their status comes from.
    * - R9
      - A plain replica diode makes Iq 30 to 50 % low at thr = 0.2 V.
      - low
-     - The replica drain is dropped by a wide NMOS to about 0.17 V. Iq is 25 % high at tt
-       instead, which costs supply current only.
-     - Rows supply_current and phase_margin at both thresholds, met.
+     - The replica drain is held at the line by an amplifier (case C3).
+     - Rows supply_current, quiescent_current and phase_margin at both thresholds, met.
    * - S1
      - No row holds bandwidth, rejection and kick recovery on the extracted layout, so layout
        parasitics could take the bandwidth under 15 MHz with every row green.
      - high
-     - When clasp_core is drawn, the loop, psrr and kick benches run on clasp_buffer with the
-       extracted core, at all four corners and both thresholds, against the same limits.
-     - Not built yet (listed as extracted_benches in the pending list).
+     - clasp_core is drawn, and signoff/clasp.toml lists it with its layout, so every row of the
+       specification runs on clasp_buffer with the extracted core, at all four corners and both
+       thresholds, against the same limits. signoff/clasp_core.toml holds the core's DRC, LVS and
+       the locked loop row on its own.
+     - Every row met on the extraction (README, Results).
    * - S2
      - A DAC 40 % low in current (0.3 mV step, 9.5 mV span) passes every row, because 30 samples
        never reach the outer codes and the macro's 3 mV limit accepts an untrimmed offset.
@@ -91,6 +94,21 @@ of the first circuit, which name the single runs that their status comes from.
        0.8 mV and requires ``done``.
      - Rows trim_step_mean, trim_step_carry, trim_span_low, trim_span_high, macro_trim_done and
        macro_trimmed_offset, met.
+   * - C1
+     - The DC loop gain is 52 to 58 dB, so the gain error thr/A of 0.3 to 0.75 mV moves with corner
+       and is spent from the residual offset and its temperature ends.
+     - high
+     - Both folding cascodes are regulated. PMOS followers lift fold_a, fold_b and a cascode
+       replica fold_ref by about 0.4 V into NMOS pairs whose outputs drive the cascode gates, each
+       held above the boosters' bandwidth by a 6 um by 6 um gate capacitor. The two boosters share
+       one reference side, so the drain of that side, which follows vdd, moves both folding nodes
+       alike. The replica amplifier of C3 makes the output NMOS a current source at DC, so the
+       second stage's gain is set by the output PMOS and the load. Three boosters were tried, as
+       the failure notes "Booster headroom at ss_cold", "Cascode gate following fold_a" and "DC
+       supply rejection through the booster" describe.
+     - Project row dc_gain (at least 70 dB) at every corner and both thresholds: DC_GAIN_RANGE
+       dB, met. Stretch rows psrr_dc PSRR_DC_RANGE dB and offset_trimmed_ends at most ENDS_WORST mV,
+       both met (62 dB and 1.55 mV before).
    * - C2
      - The bias mirrors are simple, with one NMOS narrowed (5.6 um against 6 um) to offset
        channel-length modulation at one operating point, so the tail, sink, replica and trim
@@ -107,6 +125,16 @@ of the first circuit, which name the single runs that their status comes from.
        reference within 2.82 to 2.86 uA. ``signoff sim`` of loop, psrr, supply, quiescent and
        startup at the four corners and of trim at tt (4 samples): every row met, psrr_dc
        (stretch) missed at 42.0 to 47.5 dB, 0.4 to 0.9 dB below the simple mirrors.
+   * - C3
+     - The replica sits at 1 mV of saturation margin at ff_hot with its drain at 0.15 to 0.17 V,
+       below the line, so Iq is 25 % high and does not track the line.
+     - medium
+     - A PMOS-input amplifier compares the replica drain with the line and drives the replica gate,
+       and a PMOS cascode on ``vcp`` keeps the line's swing off ``irep`` and ``vbp``. The replica
+       and the output NMOS share all three terminal voltages.
+     - Quiescent bench (output NMOS current from a transient), project row quiescent_current (120
+       to 180 uA, 15 times the 10 uA replica within the spread of the bias mirrors) at every
+       corner and both thresholds: IQ_RANGE uA, met.
    * - C4
      - The line settles during the 10 us supply ramp of the start-up bench, so its row reads 0 us
        at every corner and can tell neither a slow start nor a bias that stays at zero current.

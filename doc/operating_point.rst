@@ -5,8 +5,9 @@ Operating-point listing
 clasp_buffer at tt with thr = 0.275 V, and at ss_cold and ff_hot with thr = 0.2 V and 0.35 V. It
 prints Vds - Vdsat of every transistor (Vdsat as the kit's PSP model gives it), the position of
 ``gp`` in its window, and the gms of the fold_a cascode. The window runs from fold_a plus the
-cascode's Vdsat to vdd less the Vdsat of the mirror and of its cascode. The listing is not part of
-CI. The figures below are from its last run on the present netlists.
+cascode's Vdsat to vdd less the Vdsat of the mirror and of its cascode. Gate capacitors (drain and
+source on one net), switches and logic gates are not counted in the smallest margin. The listing
+is not part of CI. The figures below are from its run at commit 3d81cde.
 
 .. list-table::
    :header-rows: 1
@@ -17,48 +18,51 @@ CI. The figures below are from its last run on the present netlists.
      - Position
      - Smallest margin of an analog device
    * - tt, 0.275 V
-     - 0.656
-     - 0.400 to 0.888
-     - 0.53
-     - 35 mV, replica NMOS (Mrep)
+     - 0.657
+     - 0.403 to 0.891
+     - 0.52
+     - 81 mV
    * - ss_cold, 0.2 V
-     - 0.485
-     - 0.378 to 0.811
-     - 0.25
-     - 60 mV
+     - 0.478
+     - 0.383 to 0.810
+     - 0.22
+     - 58 mV
    * - ss_cold, 0.35 V
-     - 0.460
-     - 0.377 to 0.811
-     - 0.19
-     - 60 mV
+     - 0.467
+     - 0.383 to 0.810
+     - 0.20
+     - 58 mV
    * - ff_hot, 0.2 V
-     - 0.883
-     - 0.431 to 0.946
-     - 0.88
-     - 1 mV, replica NMOS (Mrep)
+     - 0.873
+     - 0.439 to 0.950
+     - 0.85
+     - 22 mV, booster inputs (Mboost_in_a, Mboost_in_b)
    * - ff_hot, 0.35 V
-     - 0.855
-     - 0.430 to 0.946
-     - 0.82
-     - 1 mV, replica NMOS (Mrep)
+     - 0.861
+     - 0.439 to 0.950
+     - 0.83
+     - 22 mV, booster inputs (Mboost_in_a, Mboost_in_b)
 
-Every device keeps a positive margin at both corners, but the plan's 50 mV is not reached at
-ff_hot by these devices:
+Every analog device keeps 58 mV or more at tt and ss_cold. At ff_hot these devices stay under the
+plan's 50 mV, all of them still in saturation:
 
-- the mirror (Mmir_a, Mmir_b) at 31 mV and the mirror cascodes (Mmc_a, Mmc_b) at 32 to 50 mV,
-  because the low-voltage cascode mirror has only about 80 mV of slack in all at ff_hot
-- the folding sinks at 48 mV
-- the output NMOS at 34 mV with the line at 0.2 V
-- the replica (Mrep) at 1 mV and its level shifter (Mrep_x) at 8 mV, and the replica at 35 mV at tt
+- the booster inputs Mboost_in_a and Mboost_in_b at 22 mV, because the cascode gates sit lowest
+  at fast and hot while the followers lift the folding nodes by only 0.3 V there
+- the fold mirror (Mmir_a, Mmir_b) at 42 mV and its cascodes (Mmc_a, Mmc_b) at 36 to 47 mV,
+  because ``gp`` sits at 0.83 to 0.85 of its window
+- the output NMOS at 36 mV and its replica at 39 mV with the line at 0.2 V, where both share the
+  same drain voltage
+- the hold amplifier's line input (Mhold_line) at 38 mV with the line at 0.2 V
 
-The replica drain sits at 0.15 to 0.17 V, below the line, so Iq is about 25 % above the 150 uA
-target at tt (188 uA). That costs supply current and no row. Switches and logic gates sit in triode
-by design and are not counted.
+The replica and the output NMOS now share all three terminal voltages, so the output current at
+rest is 15 times the replica's: 145.9 uA at tt against 9.76 uA in the replica (the quiescent
+bench gives 143.9 to 148.0 uA over the four corners and both thresholds).
 
-At tt the cascode gms is 1.23 mS. The loop bench reads the buffer pole at 148 MHz, which puts
-Cc + Cfold at gms/(2 pi 148 MHz) = 1.32 pF, so Cfold is about 0.3 pF with Cc at 1.0 pF, twice the
-plan's budget of 0.15 pF. Most of it is the 40 um cascode and the 42 um folding sink. The buffer
-ratio still stays between 6.0 and 6.5 at every corner.
+Both folding cascodes are regulated. Each booster holds its folding node at fold_ref, a cascode
+replica under ``vcn``, so fold_a and fold_b sit at 0.28 V at tt and the sinks keep 98 mV. At tt
+the fold_a cascode runs at gm/ID 21 with gms = 1.26 mS, and the loop bench reads the buffer pole
+at 178 MHz. Above the boosters' bandwidth the source admittance is gms alone, so Cc + Cfold is
+about gms/(2 pi 178 MHz) = 1.13 pF, which puts Cfold near 0.13 pF on the schematic.
 
 Bias network
 ------------
@@ -178,11 +182,11 @@ branch at ss_cold, 1.08 V. The input-pair tail is taken at thr = 0.35 V.
      - clasp_fold
      - 0.27 V
      - 0.36 V
-   * - level-shifter sources (Mshift_src_a, Mshift_src_b)
+   * - level-shifter sources (Mshift_src_a, Mshift_src_b, Mshift_src_r)
      - clasp_fold
      - 0.38 V
      - 0.35 V. It fits, and is left simple because clasp_fold is drawn.
-   * - booster tail (Mboost_tail)
+   * - booster tails (Mboost_tail_a, Mboost_tail_b)
      - clasp_fold
-     - 0.37 V
+     - 0.38 V
      - 0.35 V. It fits, and is left simple because clasp_fold is drawn.
