@@ -106,8 +106,8 @@ it.
        second stage's gain is set by the output PMOS and the load. Three boosters were tried, as
        the failure notes "Booster headroom at ss_cold", "Cascode gate following fold_a" and "DC
        supply rejection through the booster" describe.
-     - Project row dc_gain (at least 70 dB) at every corner and both thresholds: DC_GAIN_RANGE
-       dB, met. Stretch rows psrr_dc PSRR_DC_RANGE dB and offset_trimmed_ends at most ENDS_WORST mV,
+     - Project row dc_gain (at least 70 dB) at every corner and both thresholds: 73.5 to 83.6
+       dB, met. Stretch rows psrr_dc 83.9 to 94.6 dB and offset_trimmed_ends at most 1.25 mV,
        both met (62 dB and 1.55 mV before).
    * - C2
      - The bias mirrors are simple, with one NMOS narrowed (5.6 um against 6 um) to offset
@@ -122,9 +122,9 @@ it.
        voltage that stops it.
      - ``make oplist``: every device of clasp_bias keeps 58 mV or more at ss_cold and ff_hot.
        With the ss_hot listing, the tail bias stays within 9.88 to 10.01 uA and the trim
-       reference within 2.82 to 2.86 uA. ``signoff sim`` of loop, psrr, supply, quiescent and
-       startup at the four corners and of trim at tt (4 samples): every row met, psrr_dc
-       (stretch) missed at 42.0 to 47.5 dB, 0.4 to 0.9 dB below the simple mirrors.
+       reference within 2.82 to 2.86 uA. Rows quiescent_current, supply_current and the trim
+       rows, met. The branches left simple are in the operating-point listing, section Bias
+       network.
    * - C3
      - The replica sits at 1 mV of saturation margin at ff_hot with its drain at 0.15 to 0.17 V,
        below the line, so Iq is 25 % high and does not track the line.
@@ -134,7 +134,7 @@ it.
        and the output NMOS share all three terminal voltages.
      - Quiescent bench (output NMOS current from a transient), project row quiescent_current (120
        to 180 uA, 15 times the 10 uA replica within the spread of the bias mirrors) at every
-       corner and both thresholds: IQ_RANGE uA, met.
+       corner and both thresholds: 143.9 to 148.0 uA, met.
    * - C4
      - The line settles during the 10 us supply ramp of the start-up bench, so its row reads 0 us
        at every corner and can tell neither a slow start nor a bias that stays at zero current.
@@ -144,9 +144,8 @@ it.
        two, and the idle current is read from the end of the transient, not from an operating
        point.
      - Rows startup_bias_late and startup_bias_first (at most 20 us), idle_bias_late and
-       idle_bias_first (0.2 to 0.7 mA) at every corner and both thresholds. Met at tt in
-       ``signoff sim signoff/clasp.toml startup_order --corner tt``: 0.12 us with the bias late,
-       0.08 us with the bias first, 0.37 to 0.42 mA. The other corners are not run yet.
+       idle_bias_first (0.2 to 0.7 mA) at every corner and both thresholds: 0.19 to 0.48 us with
+       the bias late, 0.10 to 1.18 us with the bias first, 0.360 to 0.392 mA at rest, met.
    * - C5
      - The code, trim and strobe pins of the macro and trim benches come straight from XSPICE
        bridges with zero source impedance and 100 ps edges, and ``cmp`` drives only a bridge, so
@@ -155,11 +154,11 @@ it.
      - Each of those pins is driven by the kit's sg13g2_buf_1 on the buffer's supply, fed by the
        bridges or sources, and ``cmp`` drives the input of one more sg13g2_buf_1 ahead of the
        bridge.
-     - Rows offset_trimmed, macro_trimmed_offset and function, met at tt. With the buffers,
-       ``signoff sim signoff/clasp.toml macro --corner tt`` gives trimmed offsets of 0.19 and
-       0.23 mV and hold errors of 0.26 and 0.30 mV, and
-       ``signoff sim signoff/clasp.toml trim --corner tt --samples 4`` residuals of 0.18 to
-       0.34 mV, the same codes and figures as without them. The other corners are not run yet.
+     - Rows offset_trimmed (at most 0.25 mV over 30 samples), macro_trimmed_offset (-0.09 to
+       0.20 mV) and function (at most 0.35 mV at the four corners), met. When the buffers were
+       added, ``signoff sim signoff/clasp.toml macro --corner tt`` and ``signoff sim
+       signoff/clasp.toml trim --corner tt --samples 4`` gave the same codes and residuals as
+       without them, on the circuit of that time.
    * - C6
      - The latch offset was estimated by a script that ran ngspice and the kit outside signoff,
        and the DAC block bench sank the planned 2.4 uA in place of the 2.8 uA that clasp_bias
@@ -168,7 +167,8 @@ it.
      - The latch offset is the design bench mode: the line ramps through ``thr`` by about 0.5 mV
        a strobe, and the post step reads the input at the one flip of ``cmp``. The script is
        removed, and the DAC bench takes itrim from clasp_bias.
-     - ``signoff sim signoff/clasp.toml mode --corner tt --samples 20`` gives a latch offset of
-       0.01 mV mean and 3.3 mV sigma on the schematic, so 3 sigma is 9.8 mV against the 15 mV of
-       the plan (Clasp-buffer architecture, Operating point). The DAC bench reads a 43.7 nA unit
-       with the bias's itrim at tt.
+     - ``signoff sim signoff/clasp.toml mode --corner tt --samples 20`` at commit 8a10ae0 gives a
+       latch offset of 0.02 mV mean and 3.28 mV sigma (-5.3 to +7.1 mV) on the schematic, so 3
+       sigma is 9.8 mV against the 15 mV of the plan (Clasp-buffer architecture, Operating point).
+       The untrimmed offset of the buffer is -0.29 mV mean and 2.01 mV sigma over the 30 samples
+       of the trim bench. The DAC bench reads a 44 nA unit with the bias's itrim.

@@ -7,10 +7,13 @@ and has its offset trimmed in production by a 6-bit current DAC and a successive
 search in SystemVerilog.
 
 The amplifier is a PMOS-input folded cascode whose output `gp` drives the output PMOS directly. The
-output NMOS gate `gn` is a quasi-floating gate, coupled to `gp` by Cq and held at a replica's gate
-level by Rq, so both output devices move together on a fast edge and the replica sets the
-quiescent current. The compensation capacitor returns from the line to `fold_a`, the source of the
-folded NMOS cascode (Ahuja compensation), so there is no feedforward path and no nulling resistor.
+output NMOS gate `gn` is a quasi-floating gate, coupled to `gp` by Cq and held by Rq at the gate of
+a replica, whose drain an amplifier holds at the line, so both output devices move together on a
+fast edge and the replica sets the quiescent current at every threshold. The compensation
+capacitor returns from the line to `fold_a`, the source of the folded NMOS cascode (Ahuja
+compensation), so there is no feedforward path and no nulling resistor. Both folded cascodes are
+regulated by boosters that hold the folding nodes at a cascode replica, which takes the DC loop
+gain above 73 dB.
 
 ```
                 vdd
@@ -31,40 +34,86 @@ folded NMOS cascode (Ahuja compensation), so there is no feedforward path and no
 
 ## Results
 
-All figures come from `signoff run signoff/clasp.toml` on the schematic netlists in spice/ (the
-leaf blocks as signoff assembles them, and spice/clasp_core.spice and spice/clasp_buffer.spice),
-at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 105 C) and ff_hot
-(1.32 V, 105 C), with thr = 0.2 and 0.35 V where the row says so. The layout of clasp_core is not
-drawn yet, so no figure comes from an extracted layout and no row that the specification sets on
-the extracted netlist is signed off. The worst value over the corners is given. The whole table,
-with the least and greatest values, is in doc/results.md.
+Every figure below comes from one run of `make check` at commit 3d81cde, which runs `signoff run`
+on signoff/clasp_core.toml and signoff/clasp.toml. In both, clasp_core is its drawn layout,
+extracted by Magic (capacitance only), while clasp_bias, clasp_trim and clasp_mode are the
+schematics in spice/ with estimated wire loads. signoff prints such rows as met "on the schematic",
+because not every block of the netlist is drawn. The corners are tt (1.2 V, 27 C), ss_cold
+(1.08 V, -20 C, wcs passives), ss_hot (1.08 V, 105 C, wcs) and ff_hot (1.32 V, 105 C, bcs), with
+thr = 0.2 and 0.35 V where the row says so. The worst value over the corners is given. The whole
+table, with the least and greatest values, is in the results table of the datasheet (doc).
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| unity-gain bandwidth | at least 15 MHz | 17.5 MHz | ss_hot, 0.2 V | loop |
-| phase margin | at least 55 deg | 63.1 deg | ff_hot, 0.2 V | loop |
-| buffer-node pole over unity-gain frequency | at least 5 | 6.05 | ss_cold, 0.35 V | loop |
-| supply rejection at 1 MHz | at least 20 dB | 44.4 dB | ss_hot, 0.2 V | psrr |
-| supply rejection at DC (stretch) | at least 70 dB | 61.7 dB, missed | ss_hot, 0.35 V | psrr |
-| settling to 0.1 %, rising | at most 200 ns | 60.4 ns | ss_hot | step |
-| settling to 0.1 %, falling | at most 200 ns | 75.2 ns | ss_hot | step |
-| recovery to 1 mV, kick into the line | at most 150 ns | 20.6 ns | ss_hot, 0.2 V | kick |
-| recovery to 1 mV, kick out of the line | at most 150 ns | 20.9 ns | ss_hot, 0.2 V | kick |
-| residual offset after trim, 27 C | at most 0.8 mV | 0.34 mV | tt, 30 samples | trim |
-| residual offset at -20 and 105 C after a 27 C trim (stretch) | at most 1.5 mV | 1.55 mV, missed in 1 of 30 | tt, 30 samples | trim |
-| supply current | at most 0.7 mA | 0.43 mA | tt, 0.35 V | supply |
-| start-up after a 10 us ramp | at most 20 us | 0 us | every corner | startup |
-| line error after trim, kicks and ripple (function_typical) | at most 3 mV | 0.30 mV | tt, 2 samples | macro |
-| line error after trim, kicks and ripple (function) | at most 3 mV | 0.32 mV | ss_cold, 2 samples | macro |
+| unity-gain bandwidth | at least 15 MHz | 17.8 MHz | ss_hot, 0.2 V | loop |
+| phase margin | at least 55 deg | 62.3 deg | ff_hot, 0.35 V | loop |
+| buffer-node pole over unity-gain frequency | at least 5 | 7.45 | ss_cold, 0.35 V | loop |
+| supply rejection at 1 MHz | at least 20 dB | 45.3 dB | ff_hot, 0.35 V | psrr |
+| supply rejection at DC (stretch) | at least 70 dB | 83.9 dB | ss_hot, 0.35 V | psrr |
+| settling to 0.1 %, rising | at most 200 ns | 82.7 ns | ss_hot | step |
+| settling to 0.1 %, falling | at most 200 ns | 94.6 ns | ss_hot | step |
+| recovery to 1 mV, kick into the line | at most 150 ns | 22.5 ns | ss_hot, 0.2 V | kick |
+| recovery to 1 mV, kick out of the line | at most 150 ns | 23.1 ns | ss_hot, 0.2 V | kick |
+| residual offset after trim, 27 C | at most 0.8 mV | 0.25 mV | tt, 30 samples | trim |
+| residual offset at -20 and 105 C after a 27 C trim (stretch) | at most 1.5 mV | 1.25 mV | tt, 30 samples | trim |
+| supply current | at most 0.7 mA | 0.39 mA | tt, 0.35 V | supply |
+| start-up after a 10 us ramp | at most 20 us | 0.008 us | ff_hot, 0.35 V | startup |
+| line error after trim, kicks and ripple (function_typical) | at most 3 mV | 0.25 mV | tt, 2 samples | macro |
+| line error after trim, kicks and ripple (function) | at most 3 mV | 0.35 mV | ff_hot, 2 samples | macro |
 
-Before trim the offset is 0.9 mV mean and 2.6 mV sigma (-4.6 to +5.3 mV) over the 30 samples of
-the trim bench at tt, and the search finds codes from -10 to +10. The residual offsets above are
+The project's own rows, from the same run:
+
+| Row | Limit | Worst | Where | Bench |
+|---|---|---|---|---|
+| DC loop gain (at 10 Hz) | at least 70 dB | 73.5 dB | ff_hot, 0.2 V | loop |
+| output NMOS current at rest | 120 to 180 uA | 143.9 to 148.0 uA | every corner | quiescent |
+| ready after the bias arrives 4 us after a 100 ns supply ramp | at most 20 us | 0.48 us | ff_hot, 0.35 V | startup_order |
+| ready after a 100 ns supply ramp 4 us after the bias | at most 20 us | 1.18 us | ff_hot, 0.35 V | startup_order |
+| supply current at rest after either start-up | 0.2 to 0.7 mA | 0.360 to 0.392 mA | every corner | startup_order |
+| mean trim step, codes -32 to +31 | 0.45 to 0.55 mV | 0.486 to 0.510 mV | tt, 30 samples | trim |
+| trim step at the major carry (-1 to 0) | 0.25 to 0.75 mV | 0.38 to 0.61 mV | tt, 30 samples | trim |
+| correction at code -32 and +31 | 15.75 mV within 10 % | -16.06 to -15.29, +15.32 to +16.09 mV | tt, 30 samples | trim |
+| macro search done, trimmed line error | done, at most 0.8 mV | done, -0.09 to +0.20 mV | every corner | macro |
+
+signoff/clasp_core.toml passes DRC (the kit's KLayout deck, one thread), LVS (Magic and netgen) and
+its locked row, the unity-gain bandwidth with the extracted core inside the whole buffer, at 17.8
+MHz worst (ss_hot, 0.2 V). The project's own measurement of the kit rules LU.b and the wide-metal
+spacing (`make kit-rules`) finds no violation on the core's GDS.
+
+Before trim the offset is -0.29 mV mean and 2.01 mV sigma (-3.8 to +3.5 mV) over the 30 samples of
+the trim bench at tt, and the search finds codes from -8 to +6. The residual offsets above are
 taken after trim, with the code that the search found on the transistors. During the search the
-supply current peaks at 0.71 to 1.22 mA (peak_idd_ma of the trim bench) while `gn` relaxes after
-each compare clock. The verdict of
-that run is SIGNOFF OPEN: the Verilog-A model, the logic bench, the reset test and the logic flow
-are not built yet, and they stand in signoff/pending with every other open item. CI prints that
-list after the verdict.
+supply current peaks at 0.70 to 0.87 mA (peak_idd_ma of the trim bench) while `gn` relaxes after
+each compare clock. The latch offset of clasp_mode alone is 0.02 mV mean and 3.28 mV sigma (-5.3 to +7.1 mV) over 20
+samples on the schematic (`signoff sim signoff/clasp.toml mode --corner tt --samples 20` at commit
+8a10ae0), 9.8 mV at 3 sigma, and the gain of the compare phase divides it.
+
+The verdicts of that run are SIGNOFF PASS for clasp_core and SIGNOFF OPEN for clasp: the Verilog-A
+model, the logic bench, the reset test and the logic flow are not built yet, and they stand in
+signoff/pending with every other open item. CI prints that list after the verdicts. The run took
+19 min 54 s on 8 cores.
+
+## Layout
+
+![clasp_core layout](doc/plots/clasp_core_layout.png)
+
+The core is drawn by layout/clasp_core.py, a KLayout script that places the kit's PCells and draws
+its own wires. It measures 121.5 um by 58.7 um (7127 um2 in signoff's LVS figure) and carries 532
+fF of extracted wiring, 41 fF of it on `fold_a` and 44 fF on `gp`.
+
+| Group | Arrangement |
+|---|---|
+| input pair | 2 by 2 common centroid (dABd over dBAd) in its own n-well tied to the tail, dummies on the tail |
+| folding sinks | interdigitated dABABABAd over dBABABABd, dummies on vss |
+| fold mirror | interdigitated in two rows of eight two-finger units, dummies on vdd |
+| folded and mirror cascodes | one PCell each, the cascode sources on the inner strips to keep the folding nodes small |
+| boosters | each pair ABBA beside its tail, three followers in wells tied to their sources |
+| output stage | 15-finger output NMOS with the replica finger beside it and a dummy at each end, output PMOS |
+| Cc, Cq | cap_cmim, bottom plates on the line and on `gp`, Cc beside the fold_a cascode |
+| Rq | rhigh, ten straight 17 um segments in series |
+
+Every port is labelled on metal in the top cell. `make layout` writes build/gds/clasp_core.gds
+(never committed), and `make layout-plot` renders the picture.
 
 ## Use
 
@@ -77,25 +126,28 @@ The tests and the sign-off run with
 
     make check
 
-which builds the trim logic, runs the pytest suite of the waveform measurements, runs
-`signoff run signoff/clasp.toml` whole and prints signoff/pending. CI calls it through .ci/run.
+which builds the trim logic, runs the pytest suite, draws the core (`make layout`), measures the
+kit rules LU.b and wide-metal spacing on it (`make kit-rules`), runs `signoff run` on
+signoff/clasp_core.toml and on signoff/clasp.toml whole, and prints signoff/pending. CI calls it
+through .ci/run.
 
 signoff is a tool that the project needs: it is the project's sign-off, it runs the benches at every
-corner and judges every row. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that
-everything that failed stands in signoff/pending. The design-time targets are `make oplist` (the
-operating-point listing, doc/operating_point.rst) and `make datasheet` (doc/results.md and the plots
-in doc/plots from the last sign-off run).
+corner and judges every row, and for the drawn core it runs DRC, LVS and extraction. Only its last
+line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in
+signoff/pending. The design-time targets are `make oplist` (the operating-point listing),
+`make crossings` (the leaf blocks' benches at the corner crossings, recorded in doc), and
+`make datasheet` (the results table and the plots in doc/plots from the last sign-off run).
 
 Tools used: ngspice 45 with the kit's OSDI models, Icarus Verilog 13 (also inside ngspice through
-d_cosim), signoff, Python 3.11 with numpy, scipy, matplotlib and pytest. The kit is
-ihp-sg13g2 under $PDK_ROOT.
+d_cosim), KLayout 0.30 with the kit's PCells, Magic and netgen (inside signoff), signoff, Python 3.11
+with numpy, scipy, matplotlib, pytest and the klayout module. The kit is ihp-sg13g2 under $PDK_ROOT.
 
 ## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V core supply and ground |
-| ibias | in | 10 uA bias current into the macro |
+| ibias | in | 10 uA bias current into the macro; the pin sits at 0.48 V (ff_hot) to 0.78 V (ss_cold) |
 | thr | in | threshold, 0.2 to 0.35 V, a gate input with no DC current |
 | sense | in | feedback sense, tied to the line at the load |
 | line | out | threshold line, 10 pF parallel with 10 kOhm |
@@ -130,16 +182,19 @@ clocks later.
 The correction is the input-referred voltage that the DAC removes from the line error, so a
 positive offset needs a positive code. The trim bench measures it closed loop at 27 C as the
 untrimmed offset (the mean of codes -1 and 0) less the line error at the code. Over the 30 samples
-at tt the ends are -16.4 to -14.9 mV and +14.8 to +16.3 mV, and the mean step is 0.47 to 0.52 mV.
+at tt the ends are -16.06 to -15.29 mV and +15.32 to +16.09 mV, and the mean step is 0.486 to 0.510 mV
+(the `make check` run of the Results).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice | one hand-written subcircuit a file: the six leaf blocks, clasp_core and clasp_buffer |
+| layout | the KLayout script that draws clasp_core, and its picture script |
 | rtl | clasp_sar.sv |
 | benches | plain ngspice decks of the rows, and design-time block benches in benches/blocks |
-| clasp | the waveform measurements (post steps), the trim command bench, the operating-point listing and the datasheet plots |
-| tests | pytest tests of the measurements, and tests/faults with the planted faults |
-| signoff | the configuration, the copy of the locked limits, and the pending list |
-| doc | design review, operating point, results, plots, and a note on each design failure in doc/failures |
+| clasp | the waveform measurements (post steps), the trim and quiescent command benches, the operating-point listing, the kit-rule measurement and the datasheet plots |
+| tests | pytest tests of the measurements, their inputs in tests/cases, and tests/faults with the planted faults |
+| signoff | the two configurations, the copies of the locked limits, and the pending list |
+| design | the configuration of the corner crossings, run by hand |
+| doc | design review, operating point, corner crossings, results, plots, and a note on each design failure in doc/failures |
