@@ -11,5 +11,5 @@ Cause
   carries fold_a onto the gate, and the cascode's effective gms falls.
 
 Fix
-  A 6 um by 6 um NMOS gate capacitor (about 0.4 pF) from the cascode gate to vss holds the gate
+  A 6 um by 6 um NMOS gate capacitor (about 0.5 pF) from the cascode gate to vss holds the gate
   above the booster's bandwidth. The buffer-pole ratio returned to 7.2 to 8.3 at the four corners.
