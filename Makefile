@@ -4,15 +4,28 @@ CONFIG := signoff/clasp.toml
 CORE_CONFIG := signoff/clasp_core.toml
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all rtl layout layout-plot test signoff check macro oplist crossings datasheet kit-rules clean
+.PHONY: all rtl logic model layout layout-plot flow test signoff check macro oplist crossings datasheet kit-rules record-noise record-trim record-rejection clean
 
-all: rtl
+all: rtl model
 
 rtl: build/rtl/clasp_sar.vvp
 
 build/rtl/clasp_sar.vvp: rtl/clasp_sar.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# the trim logic's own Icarus benches, as signoff runs them
+LOGIC_BENCHES := sar_bench sar_reset
+
+logic:
+	mkdir -p build/logic
+	for bench in $(LOGIC_BENCHES); do SIGNOFF_DIR=build/logic $(PYTHON) -m clasp.logic $$bench || exit 1; done
+
+model: build/model/clasp_buffer.osdi
+
+build/model/clasp_buffer.osdi: model/clasp_buffer.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # the kit's PCells load only in the klayout program, not in the python module
 layout: build/gds/clasp_core.gds
@@ -24,13 +37,18 @@ build/gds/clasp_core.gds: layout/clasp_core.py
 layout-plot: build/gds/clasp_core.gds
 	$(KLAYOUT) -r layout/plot.py
 
+# the stock flow through routing, timed at the slow and fast corners
+flow:
+	rm -rf build/flow
+	$(PYTHON) -m clasp.sar_flow build/flow
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl model layout
 	$(SIGNOFF) run $(CORE_CONFIG); core=$$?; $(SIGNOFF) run $(CONFIG); status=$$?; [ $$core -eq 0 ] && exit $$status || exit $$core
 
-check: rtl test layout kit-rules
+check: rtl model test layout kit-rules
 	$(SIGNOFF) run $(CORE_CONFIG); core=$$?; $(SIGNOFF) run $(CONFIG); status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; [ $$core -eq 0 ] && exit $$status || exit $$core
 
@@ -58,8 +76,26 @@ crossing-oplist-%:
 crossing-%:
 	$(SIGNOFF) sim design/crossings.toml $(firstword $(subst -, ,$*)) --corner $(patsubst $(firstword $(subst -, ,$*))-%,%,$*) --schematic -j 1 --out build/crossings/$*
 
+# long records on the model, committed in doc/records
+RECORD_CORNERS := tt ss_cold ss_hot ff_hot
+
+record-trim: rtl model layout
+	rm -rf build/records/trim
+	$(SIGNOFF) sim design/records.toml model_trim --corner tt -j 1 --out build/records/trim
+	$(PYTHON) -m clasp.records trim build/records/trim doc/records --command "make record-trim"
+
+record-rejection: rtl model layout
+	rm -rf $(foreach corner,$(RECORD_CORNERS),build/records/rejection_$(corner))
+	$(foreach corner,$(RECORD_CORNERS),$(SIGNOFF) sim $(CONFIG) model --corner $(corner) -j 1 --out build/records/rejection_$(corner) &&) true
+	$(PYTHON) -m clasp.records rejection $(foreach corner,$(RECORD_CORNERS),build/records/rejection_$(corner)) doc/records --command "make record-rejection"
+
 datasheet:
-	$(PYTHON) -m clasp.datasheet build/signoff/clasp doc/plots
+	$(PYTHON) -m clasp.datasheet build/signoff/clasp build/signoff/clasp_core doc/datasheet.md doc/plots
+
+# output noise at the four corners, an estimate from .noise
+record-noise: layout
+	$(SIGNOFF) sim $(CONFIG) noise --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/records/noise
+	$(PYTHON) -m clasp.noise build/records/noise doc/records/noise.md
 
 kit-rules: build/gds/clasp_core.gds
 	$(PYTHON) -m clasp.kit_rules build/gds/clasp_core.gds

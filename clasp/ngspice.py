@@ -4,6 +4,7 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 from clasp.measure import MeasureError
 from clasp.waves import print_figures
@@ -14,22 +15,45 @@ DIGITAL = ["trim", "strobe", "c5", "c4", "c3", "c2", "c1", "c0"]
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
-def circuit(thr_source):
+def includes(netlist=True):
+    """The kit, the listed cells with the levels above them, and the kit's standard cells."""
+    lines = [f".include {os.environ['SIGNOFF_HEADER']}"]
+    if netlist:
+        lines.append(f".include {os.environ['SIGNOFF_NETLIST']}")
+        lines += [f".include {ROOT / 'spice' / (name + '.spice')}" for name in LEVELS]
+    lines.append(f".include {Path(os.environ['PDK_ROOT']) / STDCELL}")
+    return lines
+
+
+class Model(NamedTuple):
+    """A compiled Verilog-A model of clasp_buffer and its .model card."""
+    name: str
+    card: str
+    osdi: Path
+
+
+def preload(model):
+    """Lines at the head of .control that load a model's OSDI before the circuit is parsed."""
+    return [f"pre_osdi {model.osdi}"] if model else []
+
+
+def circuit(thr_source, model=None):
     """clasp_buffer under the bench load, for the command benches that write their own decks.
 
-    The logic drives net <pin> and reads cmp_logic, each through a kit buffer on the supply.
+    The logic drives net <pin> and reads cmp_logic, each through a kit buffer on the supply. With a
+    Model the buffer is its Verilog-A card in place of the transistors, and the deck's .control must
+    start with preload(model).
     """
-    includes = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
-    includes += [f".include {ROOT / 'spice' / (name + '.spice')}" for name in LEVELS]
-    includes.append(f".include {Path(os.environ['PDK_ROOT']) / STDCELL}")
-    return "\n".join(includes + [
+    device = f"ndut {{}} {model.name}" if model else "xdut {} clasp_buffer"
+    return "\n".join(includes(netlist=model is None) + [
+        model.card if model else "",
         "",
         "vsupply vdd 0 {vdd}",
         "ibias vdd ibias 10u",
         "rbias ibias 0 10meg",
         thr_source,
         "rthr thr_src thr 1k",
-        f"xdut vdd 0 ibias thr line line {' '.join(pin + '_pin' for pin in DIGITAL)} cmp clasp_buffer",
+        device.format(f"vdd 0 ibias thr line line {' '.join(pin + '_pin' for pin in DIGITAL)} cmp"),
         "cload line 0 10p",
         "rload line 0 10k",
         "",

@@ -2,7 +2,7 @@ import os
 import sys
 
 from clasp.measure import MeasureError
-from clasp.ngspice import ROOT, circuit, command, held_pins, need, simulate
+from clasp.ngspice import ROOT, circuit, command, held_pins, need, preload, simulate
 
 THRESHOLDS = [0.2, 0.275, 0.35]
 TABLE_CODES = [-32, -1, 0, 31]
@@ -30,13 +30,13 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")"
 
 
-def search_deck(vdd):
-    """The production search on the transistors, after two fused codes that measure the untrimmed offset."""
+def search_deck(vdd, model=None):
+    """The production search on the transistors or a model, after two fused codes that measure the untrimmed offset."""
     period = CLOCK_PERIOD
     high = vdd
     lines = [
         "* trim search",
-        circuit("vthr thr_src 0 0.275"),
+        circuit("vthr thr_src 0 0.275", model),
         f"vclock clock 0 pulse(0 {high} {period / 2} 100p 100p {period / 2 - 100e-12} {period})",
         f"vreset reset 0 pwl(0 0 1u 0 1.0001u {high})",
         f"vstart start 0 {pwl([(0, 0), (START_AT * period, 0), (START_AT * period + 1e-10, high), ((START_AT + 1.5) * period, high), ((START_AT + 1.5) * period + 1e-10, 0)])}",
@@ -56,6 +56,7 @@ def search_deck(vdd):
         f".model bridge_out dac_bridge out_low=0 out_high={high} t_rise=100p t_fall=100p",
         "",
         ".control",
+        *preload(model),
         "save v(line) v(thr) i(vsupply) v(done) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)",
         f"tran 10n {SEARCH_END * period:.9g}",
         f"meas tran line_low avg v(line) from={(FUSE_LOW_END - 0.5) * period:.9g} to={FUSE_LOW_END * period:.9g}",
@@ -76,9 +77,9 @@ def search_deck(vdd):
     return "\n".join(lines) + "\n"
 
 
-def static_deck(vdd, code, temperatures):
+def static_deck(vdd, code, temperatures, model=None):
     """Operating points of the same circuit with the code on plain sources, at the given temperatures."""
-    lines = ["* trim residual", circuit("vthr thr_src 0 0.275"), *held_pins(), "", ".control"]
+    lines = ["* trim residual", circuit("vthr thr_src 0 0.275", model), *held_pins(), "", ".control", *preload(model)]
 
     def point(label, applied, threshold):
         steps = [f"alter vc{bit} dc={level * vdd}" for bit, level in zip(range(5, -1, -1), code_bits(applied))]
@@ -97,15 +98,20 @@ def static_deck(vdd, code, temperatures):
     return "\n".join(lines) + "\n"
 
 
-def run(folder):
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    temperature = float(os.environ["SIGNOFF_TEMP"])
+def link_logic(folder):
+    """clasp_sar.vvp in the run folder, where d_cosim looks for it."""
     program = ROOT / "build" / "rtl" / "clasp_sar.vvp"
     if not program.exists():
         raise MeasureError(f"{program} is missing; run make rtl")
     link = folder / "clasp_sar.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(program)
+
+
+def run(folder):
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    link_logic(folder)
 
     searched = simulate(folder, "search", search_deck(vdd))
     code = found_code(searched, vdd)

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -56,6 +57,16 @@ def _numeric(fields):
 def complex_column(data, real):
     """Complex vector from the real column `real` and the imaginary one after it."""
     return data[:, real] + 1j * data[:, real + 1]
+
+
+def printed(path):
+    """{name: value} of the lines 'name = number' that a simulation or a command bench printed."""
+    path = Path(path)
+    if not path.exists():
+        raise WaveFileError(f"{path} is missing")
+    text = path.read_text(errors="replace")
+    return {name: float(value) for name, value in
+            re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", text)}
 
 
 def print_figures(figures):

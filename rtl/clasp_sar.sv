@@ -45,7 +45,8 @@ module clasp_sar (
           state <= COMPARE;
         COMPARE: begin
           // line above thr means the offset left is positive, so the trial bit stays
-          if (cmp) units <= trial;
+          // a select rather than an if, so that a cmp sampled unknown reaches the code pins in simulation
+          units <= cmp ? trial : units;
           if (bit_index == 3'd0) state <= FINISHED;
           else begin
             bit_index <= bit_index - 3'd1;
@@ -69,13 +70,13 @@ module clasp_sar (
 
   assign strobe = strobe_armed && (state == COMPARE);
 
+  logic searching;
   logic [5:0] search_units;
-  assign search_units = (state == SETTLE || state == COMPARE) ? trial : units;
+  assign searching = (state == SETTLE || state == COMPARE);
+  assign search_units = searching ? trial : units;
 
-  always_comb begin
-    if (fuse_valid && (state == IDLE || state == FINISHED)) code = fuse_code;
-    else code = search_units ^ 6'b100000;
-  end
+  // fused code only while no search runs
+  assign code = (fuse_valid && !searching) ? fuse_code : search_units ^ 6'b100000;
 
   assign trim = (state == COMPARE);
   assign done = (state == FINISHED);

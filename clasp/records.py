@@ -1,0 +1,227 @@
+import argparse
+import csv
+import subprocess
+import sys
+from collections import Counter
+from pathlib import Path
+
+import numpy as np
+
+from clasp import model
+from clasp.measure import MeasureError
+from clasp.ngspice import ROOT
+from clasp.record_trim import FIELDS, LIMIT_MV, SEEDS
+from clasp.trim import THRESHOLDS
+from clasp.waves import WaveFileError, printed
+
+PARAMETERS = [
+    ("a0", "DC loop gain", "", 1),
+    ("fp1", "dominant pole", "kHz", 1e-3),
+    ("fp2", "non-dominant pole", "MHz", 1e-6),
+    ("vos", "offset at code -1/2", "mV", 1e3),
+    ("trim_lsb", "trim step, lower five bits", "mV", 1e3),
+    ("trim_msb", "weight of c5", "mV", 1e3),
+    ("psrr_dc_db", "DC rejection", "dB", 1),
+    ("psrr_rise", "rise of the input-referred coupling", "kHz", 1e-3),
+    ("psrr_level", "level of the input-referred coupling", "kHz", 1e-3),
+    ("feed_gain", "feed onto the output", "", 1),
+    ("feed_peak", "peak of the feed", "MHz", 1e-6),
+    ("drop_high", "line below vdd in trim mode", "mV", 1e3),
+    ("drop_low", "line above vss in trim mode", "mV", 1e3),
+    ("isource", "source current, line 50 mV low", "mA", 1e3),
+    ("isink", "sink current, line 50 mV high", "mA", 1e3),
+]
+
+
+def only(paths, what):
+    paths = sorted(paths)
+    if len(paths) != 1:
+        raise MeasureError(f"{len(paths)} {what}, not one")
+    return paths[0]
+
+
+def revision():
+    described = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    # the records themselves do not count as changes to the tree that made them
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc/records"],
+                             cwd=ROOT, capture_output=True, text=True)
+    if described.returncode != 0:
+        raise MeasureError("git gives no commit")
+    return described.stdout.strip() + (" with uncommitted changes" if changed.stdout.strip() else "")
+
+
+def parameter_table(columns):
+    """Markdown rows of the fitted parameters, one column for each {title: printed values}."""
+    lines = ["| Parameter | Meaning | Unit | " + " | ".join(columns) + " |",
+             "|---|---|---|" + "---|" * len(columns)]
+    for name, meaning, unit, scale in PARAMETERS:
+        values = [f"{values[name] * scale:.4g}" for values in columns.values()]
+        lines.append(f"| {name} | {meaning} | {unit} | " + " | ".join(values) + " |")
+    return lines
+
+
+def wall_minutes(folder, last):
+    return (last.stat().st_mtime - (folder / "header.spice").stat().st_mtime) / 60
+
+
+def trim_record(run, out, command):
+    folder = only(run.glob("spec/model_trim/*/"), "trim record runs")
+    table = folder / "trim_record.csv"
+    if not table.exists():
+        raise MeasureError(f"{table} is missing: the run did not finish")
+    figures = printed(folder / "command.log")
+    with open(table, newline="") as source:
+        reader = csv.reader(source)
+        if next(reader) != FIELDS:
+            raise MeasureError(f"{table} has other columns than {FIELDS}")
+        rows = [[float(value) for value in row] for row in reader]
+    if len(rows) < SEEDS or len(rows) != figures.get("seeds"):
+        raise MeasureError(f"{table} holds {len(rows)} seeds, the run printed {figures.get('seeds')}, {SEEDS} needed")
+    mean, sigma, source = (folder / "spread.txt").read_text().split(" ", 2)
+
+    data = np.array(rows)
+    residual = data[:, 5:]
+    worst = np.max(np.abs(residual), axis=1)
+    codes = Counter(int(code) for code in data[:, 3])
+    marked = [row for row, bad in zip(rows, worst) if row[4] or bad > LIMIT_MV]
+
+    lines = [
+        "# Trim search on the model",
+        "",
+        f"The production search ran on the Verilog-A model of clasp_buffer for {len(rows)} seeds of untrimmed"
+        f" offset, with its parameters fitted from block runs of the transistors at tt in the same run."
+        f" clasp_sar ran by d_cosim with the 100 kHz clock and the schedule of the trim bench, thr came"
+        f" through 1 kOhm and every logic pin through the kit's sg13g2_buf_1. After the search the code"
+        f" was held on the pins and the closed-loop residual (line - thr, normal mode) was taken at"
+        f" thr = 0.2, 0.275 and 0.35 V. The untrimmed offsets were drawn from a normal distribution of"
+        f" mean {float(mean):.3g} mV and sigma {float(sigma):.3g} mV ({source.strip()}), one draw from a"
+        f" generator seeded with each seed number 1 to {len(rows)}. Every figure here comes from the model.",
+        "",
+        f"Made by `{command}`, which runs `signoff sim design/records.toml model_trim --corner tt -j 1`"
+        f" and then `python3 -m clasp.records trim`, on the tree of commit {revision()}. The run took"
+        f" {wall_minutes(folder, table):.0f} min with two ngspice runs side by side. The model's"
+        f" unity-gain frequency was {figures['ugb_error_pct']:.2f} % from the transistors' in that run."
+        " The table of every seed is trim.csv.",
+        "",
+        "## Residual after trim",
+        "",
+        "| thr (V) | Mean (mV) | Sigma (mV) | Worst (mV) |",
+        "|---|---|---|---|",
+    ]
+    for k, threshold in enumerate(THRESHOLDS):
+        column = residual[:, k]
+        lines.append(f"| {threshold:g} | {column.mean():+.3f} | {column.std(ddof=1):.3f} |"
+                     f" {column[np.argmax(np.abs(column))]:+.3f} |")
+    lines += [
+        "",
+        f"The worst residual over the three thresholds is {worst.max():.3f} mV against the specification's"
+        f" {LIMIT_MV} mV. {int(np.count_nonzero(worst > LIMIT_MV))} of {len(rows)} searches miss it, and"
+        f" {int(data[:, 4].sum())} end at a rail (code -32 or +31).",
+        "",
+        "## Codes found",
+        "",
+        "| Code | Seeds |",
+        "|---|---|",
+        *(f"| {code:+d} | {codes[code]} |" if code else f"| 0 | {codes[code]} |" for code in sorted(codes)),
+        "",
+        "## Searches at a rail or above the limit",
+        "",
+    ]
+    if marked:
+        lines += ["| Seed | Offset (mV) | Code | Worst residual (mV) |", "|---|---|---|---|"]
+        lines += [f"| {int(row[0])} | {row[1]:+.3f} | {int(row[3]):+d} | {max(abs(v) for v in row[5:]):.3f} |"
+                  for row in marked]
+    else:
+        lines.append("None.")
+    lines += ["", "## Model parameters", "",
+              "The vos below is the fit at tt without mismatch. Each seed replaces it with its own draw.", "",
+              *parameter_table({"tt": figures}), ""]
+
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "trim.csv").write_text(table.read_text())
+    (out / "trim.md").write_text("\n".join(lines))
+
+
+def rejection_record(runs, out, command, per_decade=2):
+    corners = {}
+    seconds = []
+    for run in runs:
+        folder = only(run.glob("spec/model/*/"), f"model runs in {run}")
+        figures = printed(folder / "command.log")
+        if "ugb_error_pct" not in figures:
+            raise MeasureError(f"{folder}: the model bench printed no figures")
+        (_, transistors), (_, model_sweep) = model.responses(folder / "transistors"), model.responses(folder / "model")
+        frequency, response = transistors
+        if not np.allclose(frequency, model_sweep[0], rtol=1e-9):
+            raise MeasureError(f"{folder}: the model's sweep has other frequencies than the transistors'")
+        if frequency[0] > 10 * 1.001 or frequency[-1] < 100e6 / 1.001:
+            raise MeasureError(f"{folder}: the sweep runs {frequency[0]:g} to {frequency[-1]:g} Hz, not 10 Hz to 100 MHz")
+        corners[folder.name] = (figures, frequency, -20 * np.log10(np.abs(response)),
+                                -20 * np.log10(np.abs(model_sweep[1])))
+        seconds.append(60 * wall_minutes(folder, folder / "model" / "rejection.txt"))
+
+    lines = [
+        "# Supply rejection of the model",
+        "",
+        "The model's rejection from vdd to the line, from 10 Hz to 100 MHz at thr = 0.275 V into 10 pF"
+        " parallel with 10 kOhm, beside the transistors' at each corner of the macro. The model's"
+        " parameters at each corner were fitted from block runs of the transistors at that corner, in the"
+        " same run of the model bench, whose rejection deck also gives the transistors' column. The model"
+        " column is from the model, the transistor column from the schematic blocks with the extracted core.",
+        "",
+        f"Made by `{command}`, which runs `signoff sim signoff/clasp.toml model --corner CORNER -j 1`"
+        f" at {', '.join(corners)} and then `python3 -m clasp.records rejection`, on the tree of commit"
+        f" {revision()}. The longest of these runs took {max(seconds):.0f} s. rejection.csv holds four"
+        " points a decade.",
+        "",
+        "## Summary",
+        "",
+        "| Corner | DC, transistors (dB) | DC, model (dB) | 1 MHz, transistors (dB) | 1 MHz, model (dB) |"
+        " Largest difference (dB) | at (Hz) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for name, (figures, frequency, transistors, modelled) in corners.items():
+        difference = modelled - transistors
+        k = int(np.argmax(np.abs(difference)))
+        at = int(np.argmin(np.abs(frequency - 1e6)))
+        lines.append(f"| {name} | {transistors[0]:.1f} | {modelled[0]:.1f} | {transistors[at]:.1f} |"
+                     f" {modelled[at]:.1f} | {difference[k]:+.1f} | {frequency[k]:.3g} |")
+    for name, (figures, frequency, transistors, modelled) in corners.items():
+        step = max(1, int(round(np.log(10) / np.log(frequency[1] / frequency[0]))) // per_decade)
+        lines += ["", f"## {name}", "", "| Frequency (Hz) | Transistors (dB) | Model (dB) |", "|---|---|---|"]
+        lines += [f"| {frequency[k]:.3g} | {transistors[k]:.1f} | {modelled[k]:.1f} |"
+                  for k in range(0, frequency.size, step)]
+    lines += ["", "## Model parameters", "", *parameter_table({name: c[0] for name, c in corners.items()}), ""]
+
+    rows = ["corner,frequency_hz,transistors_db,model_db"]
+    for name, (figures, frequency, transistors, modelled) in corners.items():
+        step = max(1, int(round(np.log(10) / np.log(frequency[1] / frequency[0]))) // 4)
+        rows += [f"{name},{frequency[k]:.6g},{transistors[k]:.3f},{modelled[k]:.3f}"
+                 for k in range(0, frequency.size, step)]
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "rejection.csv").write_text("\n".join(rows) + "\n")
+    (out / "rejection.md").write_text("\n".join(lines))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("record", choices=["trim", "rejection"])
+    parser.add_argument("runs", nargs="+", type=Path)
+    parser.add_argument("--command", required=True)
+    arguments = parser.parse_args()
+    *runs, out = arguments.runs
+    if not runs:
+        raise SystemExit("clasp.records: no run folder given")
+    try:
+        if arguments.record == "trim":
+            trim_record(only(runs, "run folders"), out, arguments.command)
+        else:
+            rejection_record(runs, out, arguments.command)
+    except (MeasureError, WaveFileError, OSError, KeyError, ValueError) as error:
+        print(f"clasp.records: {error!r}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

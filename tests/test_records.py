@@ -1,0 +1,78 @@
+import csv
+
+import pytest
+
+from clasp import records
+from clasp.measure import MeasureError
+from clasp.record_trim import FIELDS, SEEDS, model_offset, offsets
+
+
+def write_run(folder, rows, seeds=None):
+    place = folder / "spec" / "model_trim" / "tt"
+    place.mkdir(parents=True)
+    (place / "header.spice").write_text("* header\n")
+    parameters = {name: 1.0 for name, *_ in records.PARAMETERS}
+    printed = {"seeds": len(rows) if seeds is None else seeds, "ugb_error_pct": 0.3, **parameters}
+    (place / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in printed.items()))
+    (place / "spread.txt").write_text("-0.29 2.01 typed in\n")
+    with open(place / "trim_record.csv", "w", newline="") as out:
+        writer = csv.writer(out)
+        writer.writerow(FIELDS)
+        writer.writerows(rows)
+    return place
+
+
+def seed_rows(count):
+    return [[seed, 0.1, 0.1, 0, 0, -0.15, -0.16, -0.17] for seed in range(1, count + 1)]
+
+
+def test_a_complete_run_gives_its_worst_and_its_misses(tmp_path):
+    rows = seed_rows(SEEDS)
+    rows[17] = [18, 17.2, 17.2, 31, 1, 1.45, 1.44, 1.43]
+    rows[40] = [41, -0.6, -0.6, -1, 0, 0.2, -0.35, -1.6]
+    write_run(tmp_path / "run", rows)
+    records.trim_record(tmp_path / "run", tmp_path / "out", "make record-trim")
+    text = (tmp_path / "out" / "trim.md").read_text()
+    assert "The worst residual over the three thresholds is 1.600 mV" in text
+    assert "2 of 200 searches miss it, and 1 end at a rail" in text
+    assert "| 18 | +17.200 | +31 | 1.450 |" in text
+    assert "| 41 | -0.600 | -1 | 1.600 |" in text
+
+    # the worst of each threshold keeps its sign, whichever sign is larger
+    worst = {line.split(" | ")[0]: line.split(" | ")[3] for line in text.splitlines() if line.startswith("| 0.")}
+    assert worst == {"| 0.2": "+1.450 |", "| 0.275": "+1.440 |", "| 0.35": "-1.600 |"}
+    assert (tmp_path / "out" / "trim.csv").read_text().startswith(",".join(FIELDS))
+
+
+def test_a_short_run_writes_no_record(tmp_path):
+    write_run(tmp_path / "run", seed_rows(12))
+    with pytest.raises(MeasureError):
+        records.trim_record(tmp_path / "run", tmp_path / "out", "make record-trim")
+    assert not (tmp_path / "out").exists()
+
+
+def test_a_run_that_printed_more_seeds_than_it_wrote_fails(tmp_path):
+    write_run(tmp_path / "run", seed_rows(SEEDS), seeds=SEEDS + 1)
+    with pytest.raises(MeasureError):
+        records.trim_record(tmp_path / "run", tmp_path / "out", "make record-trim")
+
+
+def test_a_run_without_its_table_fails(tmp_path):
+    place = write_run(tmp_path / "run", seed_rows(SEEDS))
+    (place / "trim_record.csv").unlink()
+    with pytest.raises(MeasureError):
+        records.trim_record(tmp_path / "run", tmp_path / "out", "make record-trim")
+
+
+def test_offsets_are_fixed_by_their_seeds():
+    first = offsets(-0.29, 2.01, 200)
+    assert first == offsets(-0.29, 2.01, 200)
+    assert len(set(first)) == 200
+    assert sum(first) / 200 == pytest.approx(-0.29, abs=3 * 2.01 / 200**0.5)
+
+
+def test_model_offset_leaves_the_drawn_line_error():
+    a0 = 12e3
+    vos = model_offset(1.5e-3, a0)
+    # closed loop at code -1/2: line - thr = (a0 vos - thr) / (1 + a0)
+    assert (a0 * vos - 0.275) / (1 + a0) == pytest.approx(1.5e-3, abs=1e-12)

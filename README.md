@@ -32,16 +32,27 @@ gain above 73 dB.
    clasp_sar (SystemVerilog) ------------+  code[5:0], trim, strobe, done
 ```
 
+## Views
+
+| View | Source | Built by |
+|---|---|---|
+| SPICE schematics, one hand-written subcircuit a block | spice/ | read as they are |
+| layout of clasp_core | layout/clasp_core.py (KLayout script on the kit's PCells) | `make layout` |
+| Verilog-A model of clasp_buffer | model/clasp_buffer.va | `make model` (OpenVAF) |
+| trim logic | rtl/clasp_sar.sv (SystemVerilog) | `make rtl` (Icarus), `make flow` |
+| stock OpenROAD flow of the trim logic | flow/ and clasp/sar_flow.py | `make flow` |
+| datasheet | doc/datasheet.md and doc/plots | `make datasheet` |
+
 ## Results
 
-Every figure below comes from one run of `make check` at commit 3d81cde, which runs `signoff run`
+Every figure below comes from one run of `make check` at commit 941c8f2, which runs `signoff run`
 on signoff/clasp_core.toml and signoff/clasp.toml. In both, clasp_core is its drawn layout,
 extracted by Magic (capacitance only), while clasp_bias, clasp_trim and clasp_mode are the
 schematics in spice/ with estimated wire loads. signoff prints such rows as met "on the schematic",
 because not every block of the netlist is drawn. The corners are tt (1.2 V, 27 C), ss_cold
 (1.08 V, -20 C, wcs passives), ss_hot (1.08 V, 105 C, wcs) and ff_hot (1.32 V, 105 C, bcs), with
-thr = 0.2 and 0.35 V where the row says so. The worst value over the corners is given. The whole
-table, with the least and greatest values, is in the results table of the datasheet (doc).
+thr = 0.2 and 0.35 V where the row says so. The worst value over the corners is given. The
+datasheet (doc/datasheet.md) is generated from the same run and gives every row with its source.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
@@ -60,6 +71,12 @@ table, with the least and greatest values, is in the results table of the datash
 | start-up after a 10 us ramp | at most 20 us | 0.008 us | ff_hot, 0.35 V | startup |
 | line error after trim, kicks and ripple (function_typical) | at most 3 mV | 0.25 mV | tt, 2 samples | macro |
 | line error after trim, kicks and ripple (function) | at most 3 mV | 0.35 mV | ff_hot, 2 samples | macro |
+| model unity-gain bandwidth against the transistors | at most 10 % | 0.35 % | ss_cold | model |
+| self-checking logic bench failures | 0 | 0 of 376240 checks over 4000 searches | once | sar_bench |
+| unknown outputs after reset | 0 | 0 in 25016 samples over 10 resets | once | sar_reset |
+| routing violations, stock flow | 0 | 0 | once | sar_flow |
+| setup slack, slow and fast, 5 % derate | at least 0 ns | 2998.8 ns (slow) | once | sar_flow |
+| hold slack, slow and fast, 5 % derate | at least 0 ns | 0.105 ns (fast) | once | sar_flow |
 
 The project's own rows, from the same run:
 
@@ -88,10 +105,39 @@ each compare clock. The latch offset of clasp_mode alone is 0.02 mV mean and 3.2
 samples on the schematic (`signoff sim signoff/clasp.toml mode --corner tt --samples 20` at commit
 8a10ae0), 9.8 mV at 3 sigma, and the gain of the compare phase divides it.
 
-The verdicts of that run are SIGNOFF PASS for clasp_core and SIGNOFF OPEN for clasp: the Verilog-A
-model, the logic bench, the reset test and the logic flow are not built yet, and they stand in
-signoff/pending with every other open item. CI prints that list after the verdicts. The run took
-19 min 54 s on 8 cores.
+The four planted faults are caught in the same run: the compensation capacitor returned to `gp`
+(layout and schematic, phase margin 48.0 deg), the bias network's tail diode drawn with twice its
+units (unity-gain frequency 10.5 MHz at ss_hot, and in a separate run of the model bench on a
+patched copy the model's fitted one 14.2 MHz at tt against 23.4 MHz), the search register taking
+`cmp` half a clock early (76205 logic-bench failures), and the input pair's n-well tied to vdd in
+the layout (LVS). The verdicts are SIGNOFF PASS for clasp_core and for clasp. signoff/pending holds
+one listed design case and no row: at two corner crossings some devices keep less than the 50 mV of
+headroom that the architecture's Headroom section asks for while every row holds (doc/crossings.md).
+The run took 18 min 13 s on 8 cores.
+
+## Model and long records
+
+The Verilog-A model (model/clasp_buffer.va, described in doc/model.rst) carries the offset, the
+loop gain with its two poles, the supply rejection at DC and its rise, the trim DAC with trim mode,
+clipping at the rails, the class-AB current limits and the decision latch. The model bench fits it
+at every corner from block runs of the transistors and runs the same loop deck on it. Its
+unity-gain frequency is within 0.35 % of the transistors' at every corner (model figures, same
+run). The records too long for CI run on the model and are committed in doc/records with the
+command that made each:
+
+| Record | Target | Result |
+|---|---|---|
+| production search with clasp_sar over 200 seeded offsets, tt | `make record-trim` | worst residual 0.254 mV after trim, none above 0.8 mV, none at a rail (model) |
+| supply rejection from 10 Hz to 100 MHz at each corner, beside the transistors | `make record-rejection` | model within 0.1 dB at DC and 1.4 dB at 1 MHz of the transistors |
+| output noise at each corner, an estimate from `.noise` | `make record-noise` | 336 to 430 uV rms from 10 Hz to 100 MHz (transistors, extracted core) |
+
+## Trim logic
+
+clasp_sar has a self-checking Icarus bench (benches/logic/sar_bench.sv) around a behavioural model
+of the buffer and its latch that decides at random within 0.1 mV of a decision level, and a reset
+test (benches/logic/sar_reset.sv) that counts unknown or floating outputs; `make logic` runs both.
+`make flow` takes it through the stock OpenROAD flow for ihp-sg13g2 at $FLOW_HOME with the 100 kHz
+clock and times the routed design at the slow and fast corners with a 5 % derate (doc/sar_flow.rst).
 
 ## Layout
 
@@ -126,7 +172,7 @@ The tests and the sign-off run with
 
     make check
 
-which builds the trim logic, runs the pytest suite, draws the core (`make layout`), measures the
+which builds the trim logic and the model, runs the pytest suite, draws the core (`make layout`), measures the
 kit rules LU.b and wide-metal spacing on it (`make kit-rules`), runs `signoff run` on
 signoff/clasp_core.toml and on signoff/clasp.toml whole, and prints signoff/pending. CI calls it
 through .ci/run.
@@ -135,12 +181,15 @@ signoff is a tool that the project needs: it is the project's sign-off, it runs 
 corner and judges every row, and for the drawn core it runs DRC, LVS and extraction. Only its last
 line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending. The design-time targets are `make oplist` (the operating-point listing),
-`make crossings` (the leaf blocks' benches at the corner crossings, recorded in doc), and
-`make datasheet` (the results table and the plots in doc/plots from the last sign-off run).
+`make crossings` (the leaf blocks' benches at the corner crossings, recorded in doc),
+`make logic` and `make flow` (the trim logic's benches and flow), the three record targets above,
+and `make datasheet` (doc/datasheet.md and the plots in doc/plots from the last sign-off run).
 
 Tools used: ngspice 45 with the kit's OSDI models, Icarus Verilog 13 (also inside ngspice through
-d_cosim), KLayout 0.30 with the kit's PCells, Magic and netgen (inside signoff), signoff, Python 3.11
-with numpy, scipy, matplotlib, pytest and the klayout module. The kit is ihp-sg13g2 under $PDK_ROOT.
+d_cosim), OpenVAF for the model, KLayout 0.30 with the kit's PCells, Magic and netgen (inside
+signoff), OpenROAD-flow-scripts at $FLOW_HOME with OpenROAD and Yosys (read_slang built in),
+signoff, Python 3.11 with numpy, scipy, matplotlib, pytest and the klayout module. The kit is
+ihp-sg13g2 under $PDK_ROOT.
 
 ## Pins
 
@@ -192,9 +241,11 @@ at tt the ends are -16.06 to -15.29 mV and +15.32 to +16.09 mV, and the mean ste
 | spice | one hand-written subcircuit a file: the six leaf blocks, clasp_core and clasp_buffer |
 | layout | the KLayout script that draws clasp_core, and its picture script |
 | rtl | clasp_sar.sv |
-| benches | plain ngspice decks of the rows, and design-time block benches in benches/blocks |
-| clasp | the waveform measurements (post steps), the trim and quiescent command benches, the operating-point listing, the kit-rule measurement and the datasheet plots |
+| model | clasp_buffer.va |
+| flow | the stock flow's design configuration and constraints for clasp_sar |
+| benches | plain ngspice decks of the rows, design-time block benches in benches/blocks, and the Icarus benches of the logic in benches/logic |
+| clasp | the waveform measurements (post steps), the trim, quiescent and model command benches, the model fit, the logic and flow scripts, the records, the operating-point listing, the kit-rule measurement and the datasheet |
 | tests | pytest tests of the measurements, their inputs in tests/cases, and tests/faults with the planted faults |
 | signoff | the two configurations, the copies of the locked limits, and the pending list |
-| design | the configuration of the corner crossings, run by hand |
-| doc | design review, operating point, corner crossings, results, plots, and a note on each design failure in doc/failures |
+| design | the configurations of the corner crossings and of the long trim record, run by hand |
+| doc | datasheet, design review, operating point, corner crossings, model, flow, long records, plots, and a note on each design failure in doc/failures |

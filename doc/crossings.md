@@ -76,8 +76,24 @@ windows that these drops must hit move with the transistors.
   adds to this, because its drain follows the supply and it runs near 11 uA here.
 
 A single resistor value cannot serve both crossings, because each needs the drop moved the other
-way. The mend is a folding-node level and a mirror drop that follow the transistors instead of
-rppd. It has not been made, because it moves the operating point of the drawn core at every corner.
+way. A folding-node level that follows the transistors instead of rppd was studied for the mend,
+and it does not serve either.
+
+A level from one weak NMOS diode (1 um by 4 um at 10 uA, no resistor) was compared with the
+present resistor level in the design-time bench fold_level (benches/blocks/fold_level.sp), with
+`signoff sim design/crossings.toml fold_level --corner tt,ss_cold,ss_hot,ff_hot,ss_hot_bcs,ff_hot_wcs,ss_cold_high,ff_hot_low,ff_cold_high -j 2`
+on the kit's models alone. Each figure is the source of a cascode replica at 10 uA, in mV.
+
+| Corner | tt | ss_cold | ss_hot | ff_hot | ss_hot_bcs | ff_hot_wcs | ss_cold_high | ff_hot_low | ff_cold_high |
+|---|---|---|---|---|---|---|---|---|---|
+| rppd and diode (present) | 302 | 319 | 334 | 291 | 279 | 346 | 325 | 284 | 274 |
+| weak diode | 374 | 310 | 474 | 485 | 474 | 485 | 316 | 475 | 319 |
+
+The weak diode is free of the resistor corner, but its overdrive rises with temperature, so the
+level climbs 111 mV from 27 to 105 C. At fast and hot the window between the sinks' Vdsat plus
+50 mV (about 279 mV) and the input pair's Vdsat plus 50 mV below its source (about 296 mV at
+thr = 0.2 V) is only 18 mV wide, so neither source of the level meets the 50 mV rule on both
+sides there. The case stays listed in signoff/pending as crossing_headroom.
 Both crossings stay open.
 
 ## Trim DAC and mode latch
@@ -95,3 +111,4 @@ quantisation).
 | latch offset (mV) | 0.17 | 0.17 | 0.16 | 0.17 | 0.17 |
 
 Both blocks work at every crossing.
+
