@@ -108,7 +108,7 @@ report lacks the path groups ``clk`` or ``asynchronous`` or a slack that it can 
      - 0.105
      - ``fuse_code[4]`` to ``code[4]``
 
-These come from the sign-off run of ``make check`` at commit 941c8f2. A run of ``signoff sim
+These come from the sign-off run of ``make check`` at commit 2833250. A run of ``signoff sim
 signoff/clasp.toml sar_flow --corner tt`` on the logic before its unknown-decision fix took 70 s of
 wall time on two threads. The flow's own steps took 25 s of it, with detailed routing the longest at 11 s and
 global routing next at 5 s. Most of the rest is make reading the flow's variables at each step.

@@ -45,8 +45,8 @@ gain above 73 dB.
 
 ## Results
 
-Every figure below comes from one run of `make check` at commit 941c8f2, which runs `signoff run`
-on signoff/clasp_core.toml and signoff/clasp.toml. In both, clasp_core is its drawn layout,
+Every figure below comes from one run of `make check` (by .ci/run on a fresh clone) at commit
+2833250, which runs `signoff run` on signoff/clasp_core.toml and signoff/clasp.toml. In both, clasp_core is its drawn layout,
 extracted by Magic (capacitance only), while clasp_bias, clasp_trim and clasp_mode are the
 schematics in spice/ with estimated wire loads. signoff prints such rows as met "on the schematic",
 because not every block of the netlist is drawn. The corners are tt (1.2 V, 27 C), ss_cold
@@ -113,7 +113,7 @@ patched copy the model's fitted one 14.2 MHz at tt against 23.4 MHz), the search
 the layout (LVS). The verdicts are SIGNOFF PASS for clasp_core and for clasp. signoff/pending holds
 one listed design case and no row: at two corner crossings some devices keep less than the 50 mV of
 headroom that the architecture's Headroom section asks for while every row holds (doc/crossings.md).
-The run took 18 min 13 s on 8 cores.
+The whole .ci/run took 22 min 21 s on 8 cores, with the two long records of the model running beside it.
 
 ## Model and long records
 

@@ -2,7 +2,7 @@
 
 The model's rejection from vdd to the line, from 10 Hz to 100 MHz at thr = 0.275 V into 10 pF parallel with 10 kOhm, beside the transistors' at each corner of the macro. The model's parameters at each corner were fitted from block runs of the transistors at that corner, in the same run of the model bench, whose rejection deck also gives the transistors' column. The model column is from the model, the transistor column from the schematic blocks with the extracted core.
 
-Made by `make record-rejection`, which runs `signoff sim signoff/clasp.toml model --corner CORNER -j 1` at tt, ss_cold, ss_hot, ff_hot and then `python3 -m clasp.records rejection`, on the tree of commit f23b1dc. The longest of these runs took 40 s. rejection.csv holds four points a decade.
+Made by `make record-rejection`, which runs `signoff sim signoff/clasp.toml model --corner CORNER -j 1` at tt, ss_cold, ss_hot, ff_hot and then `python3 -m clasp.records rejection`, on the tree of commit 2833250. The longest of these runs took 43 s. rejection.csv holds four points a decade.
 
 ## Summary
 

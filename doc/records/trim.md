@@ -2,7 +2,7 @@
 
 The production search ran on the Verilog-A model of clasp_buffer for 200 seeds of untrimmed offset, with its parameters fitted from block runs of the transistors at tt in the same run. clasp_sar ran by d_cosim with the 100 kHz clock and the schedule of the trim bench, thr came through 1 kOhm and every logic pin through the kit's sg13g2_buf_1. After the search the code was held on the pins and the closed-loop residual (line - thr, normal mode) was taken at thr = 0.2, 0.275 and 0.35 V. The untrimmed offsets were drawn from a normal distribution of mean -0.29 mV and sigma 2.01 mV (typed in from the last sign-off trim run, because build/signoff holds no trim samples), one draw from a generator seeded with each seed number 1 to 200. Every figure here comes from the model.
 
-Made by `make record-trim`, which runs `signoff sim design/records.toml model_trim --corner tt -j 1` and then `python3 -m clasp.records trim`, on the tree of commit 50e9c35. The run took 19 min with two ngspice runs side by side. The model's unity-gain frequency was 0.34 % from the transistors' in that run. The table of every seed is trim.csv.
+Made by `make record-trim`, which runs `signoff sim design/records.toml model_trim --corner tt -j 1` and then `python3 -m clasp.records trim`, on the tree of commit 2833250. The run took 21 min with two ngspice runs side by side. The model's unity-gain frequency was 0.34 % from the transistors' in that run. The table of every seed is trim.csv.
 
 ## Residual after trim
 
