@@ -52,10 +52,10 @@ check: rtl model test layout kit-rules
 	$(SIGNOFF) run $(CORE_CONFIG); core=$$?; $(SIGNOFF) run $(CONFIG); status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; [ $$core -eq 0 ] && exit $$status || exit $$core
 
-macro: rtl
+macro: rtl layout
 	$(SIGNOFF) sim $(CONFIG) macro --corner tt
 
-oplist:
+oplist: layout
 	$(SIGNOFF) sim $(CONFIG) oplist --corner tt --schematic --out build/oplist_tt
 	$(SIGNOFF) sim $(CONFIG) oplist --corner ss_cold --schematic --at vthr=0.2,0.35 --out build/oplist_ss_cold
 	$(SIGNOFF) sim $(CONFIG) oplist --corner ff_hot --schematic --at vthr=0.2,0.35 --out build/oplist_ff_hot
@@ -69,11 +69,11 @@ CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING
 crossings: $(CROSSING_RUNS)
 	cat $(foreach run,$(CROSSING_RUNS),build/crossings/$(run:crossing-%=%)/spec/table.md)
 
-crossing-oplist-%:
+crossing-oplist-%: layout
 	$(SIGNOFF) sim design/crossings.toml oplist --corner $* --schematic --at vthr=0.2,0.35 -j 1 --out build/crossings/oplist-$*
 	cat build/crossings/oplist-$*/spec/oplist/*/command.log
 
-crossing-%:
+crossing-%: layout
 	$(SIGNOFF) sim design/crossings.toml $(firstword $(subst -, ,$*)) --corner $(patsubst $(firstword $(subst -, ,$*))-%,%,$*) --schematic -j 1 --out build/crossings/$*
 
 # long records on the model, committed in doc/records

@@ -1,4 +1,4 @@
-.subckt clasp_bias vdd vss ibias vbn vcn vbp vcp irep itrim
+.subckt clasp_bias vdd vss ibias vbn vcn vbp vcp irep itrim vsw
 
 * reference stack
 * The nmos cascode gates take ibias, one cascode vgs above the reference gate, so every
@@ -33,6 +33,19 @@ XMrep irep vbp vdd vdd sg13_lv_pmos w=4u l=2u m=5 ; 10 uA to the output replica,
 XMtr_sink tr_x ref vss vss sg13_lv_nmos w=3u l=6u m=2 ; 2.86 uA in two reference units, a 0.5 mV step with gm1 near 178 uS
 XMtr_casc itrim ibias tr_x vss sg13_lv_nmos w=2u l=0.5u m=2 ; two cascode units
 
+* hand-over reference
+* vsw is three eighths of vdd, so the hand-over sits near 0.4 V at 1.08 V, where the tail has the
+* least room, and near 0.5 V at 1.32 V. Eight equal rhigh units keep the ratio through every corner.
+XRsw_1 vdd sw_1 vss rhigh w=0.5u l=11u ; 30 kOhm units, 5 uA from vdd
+XRsw_2 sw_1 sw_2 vss rhigh w=0.5u l=11u
+XRsw_3 sw_2 sw_3 vss rhigh w=0.5u l=11u
+XRsw_4 sw_3 sw_4 vss rhigh w=0.5u l=11u
+XRsw_5 sw_4 vsw vss rhigh w=0.5u l=11u
+XRsw_6 vsw sw_6 vss rhigh w=0.5u l=11u
+XRsw_7 sw_6 sw_7 vss rhigh w=0.5u l=11u
+XRsw_8 sw_7 vss vss rhigh w=0.5u l=11u
+XMsw_hold vss vsw vss vss sg13_lv_nmos w=6u l=6u ; filters the divider above a few MHz
+
 * estimated wire loads, about 100 um of bias line to the core and the dac
 Xwire_vbp vbp vss cparasitic c=20f
 Xwire_vbn vbn vss cparasitic c=20f
@@ -41,4 +54,5 @@ Xwire_vcp vcp vss cparasitic c=20f
 Xwire_irep irep vss cparasitic c=20f
 Xwire_itrim itrim vss cparasitic c=20f
 Xwire_ibias ibias vss cparasitic c=20f
+Xwire_vsw vsw vss cparasitic c=20f
 .ends clasp_bias

@@ -1,11 +1,29 @@
-.subckt clasp_fold vdd vss inp inn gp fold_a fold_b vbn vcn vbp vcp
+.subckt clasp_fold vdd vss inp inn gp fold_a fold_b vbn vcn vbp vcp vsw
 
 * tail
-XMtail tail vbp vdd vdd sg13_lv_pmos w=4u l=2u m=9 ; 18 uA, nine units of the bias diode
+XMtail tail vbp vdd vdd sg13_lv_pmos w=4u l=2u m=7 ; 14 uA, seven units of the bias diode
 
-* input pair, n-well tied to the tail
-XMina fold_a inp tail tail sg13_lv_pmos w=24u l=0.5u ng=6 ; gm/id near 19 at 9 uA, 12 um2 for matching
-XMinb fold_b inn tail tail sg13_lv_pmos w=24u l=0.5u ng=6 ; gm/id near 19 at 9 uA, 12 um2 for matching
+* pmos pair, n-well tied to the tail
+XMina fold_a inp tail tail sg13_lv_pmos w=72u l=0.5u ng=18 ; gm/id near 26 at 7 uA, deep weak inversion so gm follows the current
+XMinb fold_b inn tail tail sg13_lv_pmos w=72u l=0.5u ng=18 ; gm/id near 26 at 7 uA, deep weak inversion so gm follows the current
+
+* current switch, in the pair's well
+* Twice one pair device, so the tail splits evenly when thr equals vsw.
+XMswitch switch vsw tail tail sg13_lv_pmos w=144u l=0.5u ng=36
+
+* nmos pair and its tail, fed by the switch current
+XMswitch_diode switch switch vss vss sg13_lv_nmos w=4u l=4u m=12 ; twelve units at the full tail
+XMntail ntail switch vss vss sg13_lv_nmos w=4u l=4u m=11 ; eleven of twelve, because its drain sits higher and weak inversion gives it about 10 % more there
+XMinna mir_a inp ntail vss sg13_lv_nmos w=24u l=0.5u ng=6 ; gm/id near 26 at 7 uA like the pmos pair, drain on the gp side like XMina
+XMinnb mir_b inn ntail vss sg13_lv_nmos w=24u l=0.5u ng=6 ; gm/id near 26 at 7 uA like the pmos pair
+
+* switch-current copies into the folding nodes
+* Each folding node gets back the full switch current, so the mirror carries the same current
+* at every threshold while the nmos pair draws its share from the mirror nodes.
+XMcopy_sink copy switch vss vss sg13_lv_nmos w=4u l=4u m=5 ; about half the switch current at its higher drain
+XMcopy_diode copy copy vdd vdd sg13_lv_pmos w=4u l=1u m=2 ; two units at half the switch current
+XMcopy_a fold_a copy vdd vdd sg13_lv_pmos w=4u l=1u m=4 ; 2:1, the full switch current
+XMcopy_b fold_b copy vdd vdd sg13_lv_pmos w=4u l=1u m=4 ; 2:1, the full switch current
 
 * folding sinks
 XMsink_a fold_a vbn vss vss sg13_lv_nmos w=6u l=3u m=7 ; 70 uA in seven units, long for matching
