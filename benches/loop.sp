@@ -21,8 +21,8 @@ ibias2 vdd ibias2 10u
 rbias2 ibias2 0 10meg
 vthr2 thr2_src 0 {vthr}
 rthr2 thr2_src thr2 1k
-xbias2 vdd 0 ibias2 vbn2 vcn2 vbp2 vcp2 irep2 itrim2 clasp_bias
-xcore2 vdd 0 inp2 inn2 line2 fold_a2 fold_b2 gp2 vbn2 vcn2 vbp2 vcp2 irep2 clasp_core
+xbias2 vdd 0 ibias2 vbn2 vcn2 vbp2 vcp2 irep2 itrim2 vsw2 clasp_bias
+xcore2 vdd 0 inp2 inn2 line2 fold_a2 fold_b2 gp2 vbn2 vcn2 vbp2 vcp2 irep2 vsw2 clasp_core
 xtrim2 vdd 0 itrim2 fold_a2 fold_b2 low low low low low low low clasp_trim
 xmode2 vdd 0 thr2 sense2 line2 low low inp2 inn2 cmp2 clasp_mode
 cgp2 gp2 0 1

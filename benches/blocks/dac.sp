@@ -11,7 +11,7 @@ vbias vdd_bias 0 {vdd}
 ibias vdd_bias ibias 10u
 rbias ibias 0 10meg
 virep irep 0 0
-xbias vdd_bias 0 ibias vbn vcn vbp vcp irep itrim clasp_bias
+xbias vdd_bias 0 ibias vbn vcn vbp vcp irep itrim vsw clasp_bias
 
 vfa fold_a 0 {vfold}
 vfb fold_b 0 {vfold}
