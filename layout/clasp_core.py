@@ -213,8 +213,15 @@ def resistor(x, y, segments, length, pitch=0.8):
 # device tables: ng, gate, even strips, odd strips, gate side
 
 SINK = {"A": Unit(1, "vbn", "vss", "fold_a"), "B": Unit(1, "vbn", "vss", "fold_b"), "d": dummy("vss")}
-PAIR = {"A": Unit(3, "inp", "tail", "fold_a"), "B": Unit(3, "inn", "tail", "fold_b", "above"), "d": dummy("tail")}
-TAIL = {"T": Unit(9, "vbp", "vdd", "tail")}
+PAIR = {"A": Unit(9, "inp", "tail", "fold_a"), "B": Unit(9, "inn", "tail", "fold_b", "above"), "d": dummy("tail")}
+SWITCH = {"S": Unit(18, "vsw", "tail", "switch"), "d": dummy("tail")}
+TAIL = {"T": Unit(7, "vbp", "vdd", "tail")}
+NPAIR = {"A": Unit(3, "inp", "ntail", "mir_a"), "B": Unit(3, "inn", "ntail", "mir_b", "above"), "d": dummy("ntail")}
+# switch diode, nmos tail and copy sink, one finger a unit
+NTAIL = {"D": Unit(1, "switch", "vss", "switch"), "T": Unit(1, "switch", "vss", "ntail"), "C": Unit(1, "switch", "vss", "copy"),
+         "d": dummy("vss")}
+COPY = {"a": Unit(2, "copy", "vdd", "fold_a"), "b": Unit(2, "copy", "vdd", "fold_b"), "D": Unit(2, "copy", "vdd", "copy"),
+        "d": dummy("vdd")}
 # the cascode sources sit on the inner strips, which keeps the folding nodes small
 CASCODE_B = {"C": Unit(10, "boost_b", "mirror", "fold_b")}
 CASCODE_A = {"C": Unit(10, "boost_a", "gp", "fold_a")}
@@ -251,11 +258,6 @@ HOLD_TAIL = {"T": Unit(1, "vbp", "vdd", "hold_tail")}
 sinks_1 = Group("nmos", 0.6, 2.5, 3.0, 6.0, "dABABABAd", SINK, ["vss", "fold_b", "fold_a"])
 sinks_2 = Group("nmos", 0.6, 10.0, 3.0, 6.0, "dBABABABd", SINK, ["vss", "fold_a", "fold_b"])
 
-# input pair in its own n-well, tied to the tail
-pair_rail = tap("ntap1", 0.6, 19.3, 11.0, vertical=True)
-pair_1 = Group("pmos", 2.6, 20.0, 0.5, 4.0, "dABd", PAIR, ["tail", "fold_a", "fold_b"])
-pair_2 = Group("pmos", 2.6, 25.6, 0.5, 4.0, "dBAd", PAIR, ["tail", "fold_a", "fold_b"])
-rect("nwell", 0.2, 18.6, pair_1.x1 + 1.0, 31.0)
 # an empty slot puts the tail track level with the pair's, so one Metal2 run joins them
 tail = Group("pmos", 16.5, 20.0, 2.0, 4.0, "T", TAIL, ["tail", None, "vdd"])
 tail_rail = tap("ntap1", 16.5, 24.6, tail.x1 - 16.5)
@@ -343,13 +345,6 @@ vdd_top, vbp_top, vcp_top = 56.0, 57.2, 58.4
 # fold stage
 wire("m2", sinks_1.x1, sinks_1.track["fold_b"], cascode_b.x0, cascode_b.track["fold_b"])
 wire("m2", sinks_2.x1, sinks_2.track["fold_a"], cascode_a.x0, cascode_a.track["fold_a"])
-join("m3", [sinks_1.at("fold_a", 6.4), sinks_2.at("fold_a", 6.4), pair_1.at("fold_a", 6.4), pair_2.at("fold_a", 6.4)])
-join("m3", [sinks_1.at("fold_b", 7.8), sinks_2.at("fold_b", 7.8), pair_1.at("fold_b", 7.8), pair_2.at("fold_b", 7.8)])
-join("m3", [pair_1.at("inp", 5.0), pair_2.at("inp", 5.0)])
-join("m3", [pair_1.at("inn", 9.6), pair_2.at("inn", 9.6)])
-for level in (pair_1.track["tail"], pair_2.track["tail"]):
-    wire("m2", pair_rail, level, pair_1.x0, level)
-wire("m2", pair_1.x1, pair_1.track["tail"], tail.x0, tail.track["tail"])
 join("m3", [(20.0, 1.2, "m4"), sinks_1.at("vbn", 20.0), sinks_2.at("vbn", 20.0)])
 join("m3", [(30.0, bottom_rail, "m2"), sinks_1.at("vss", 30.0), sinks_2.at("vss", 30.0), (30.0, middle_rail, "m2")])
 join("m3", [mirror_2.at("mirror", 20.0), mirror_cascode_b.at("mirror", 20.0)])
@@ -453,11 +448,99 @@ via(right + 8.0, replica_cascode.track["irep"], "m2", "m3")
 for level, start in ((vdd_top, 30.0), (vbp_top, 25.0), (vcp_top, 27.0)):
     join("m4", [(start, level, "m3"), (right + 15.8, level, "m4")])
 
+
+# input stage, in a band above the crossing rails: nmos pair over the fold mirror, the pmos pair
+# and its switch in one well tied to the tail, the switch-current copies above them, and the
+# nmos tail mirror on the right
+
+band = 62.0
+npair_rail = tap("ptap1", 0.3, band - 2.2, 12.8)
+npair_1 = Group("nmos", 2.6, band, 0.5, 4.0, "dABd", NPAIR, ["ntail", "mir_a", "mir_b"])
+npair_2 = Group("nmos", 2.6, band + 5.6, 0.5, 4.0, "dBAd", NPAIR, ["ntail", "mir_a", "mir_b"])
+
+pair_rail = tap("ntap1", 15.4, band - 0.7, 11.0, vertical=True)
+pair_1 = Group("pmos", 17.4, band, 0.5, 4.0, "dABd", PAIR, ["tail", "fold_a", "fold_b"])
+pair_2 = Group("pmos", 17.4, band + 5.6, 0.5, 4.0, "dBAd", PAIR, ["tail", "fold_a", "fold_b"])
+switch_1 = Group("pmos", pair_1.x1 + 3.2, band, 0.5, 4.0, "dSd", SWITCH, ["tail", None, "switch"])
+switch_2 = Group("pmos", pair_1.x1 + 3.2, band + 5.6, 0.5, 4.0, "dSd", SWITCH, ["tail", None, "switch"])
+middle_tie = tap("ntap1", pair_1.x1 + 1.1, band - 0.7, 11.0, vertical=True)
+switch_rail = tap("ntap1", switch_1.x1 + 0.8, band - 0.7, 11.0, vertical=True)
+pair_well_right = switch_rail + 1.3
+rect("nwell", 14.8, band - 1.4, pair_well_right, band + 11.0)
+
+copies = Group("pmos", 17.4, band + 13.6, 1.0, 4.0, "dabDbad", COPY, ["vdd", "copy", "fold_a", "fold_b"])
+copy_rail = tap("ntap1", 17.4, band + 18.8, copies.x1 - 17.4)
+rect("nwell", 16.8, band + 12.8, copies.x1 + 0.6, band + 20.4)
+
+tail_x0 = pair_well_right + 2.0
+ntail_rail = tap("ptap1", tail_x0, band - 2.2, 64.0)
+ntail_1 = Group("nmos", tail_x0, band, 4.0, 4.0, "dDTDTCTDTDd", NTAIL, ["vss", "switch", "ntail", "copy"])
+ntail_2 = Group("nmos", tail_x0, band + 5.6, 4.0, 4.0, "dTDCDTDCDTd", NTAIL, ["vss", "switch", "ntail", "copy"])
+ntail_3 = Group("nmos", tail_x0, band + 11.2, 4.0, 4.0, "dDTDCTCDTDTd", NTAIL, ["vss", "switch", "ntail", "copy"])
+
+# band wiring; Metal3 columns climb from the fold stage, Metal4 rows cross the band
+FOLD_A_X, FOLD_B_X, TAIL_X = 17.8, 19.0, 22.5
+vss_row, inp_row, inn_row = band - 2.6, band + 11.6, band + 12.4
+ntail_row, switch_row, copy_row = band + 21.2, band + 22.0, band + 22.8
+
+join("m3", [(1.1, middle_rail, "m2"), (1.1, vss_row, "m4"), (1.1, npair_rail, "m2")])
+join("m3", [(tail_x0 + 0.5, vss_row, "m4"), (tail_x0 + 0.5, ntail_rail, "m2"), ntail_1.at("vss", tail_x0 + 0.5),
+            ntail_2.at("vss", tail_x0 + 0.5), ntail_3.at("vss", tail_x0 + 0.5)])
+join("m3", [(ntail_1.x1 - 0.5, ntail_rail, "m2"), ntail_1.at("vss", ntail_1.x1 - 0.5), ntail_2.at("vss", ntail_1.x1 - 0.5),
+            ntail_3.at("vss", ntail_1.x1 - 0.5)])
+join("m4", [(1.1, vss_row, "m3"), (tail_x0 + 0.5, vss_row, "m3")])
+
+join("m3", [sinks_1.at("fold_a", FOLD_A_X), sinks_2.at("fold_a", FOLD_A_X), pair_1.at("fold_a", FOLD_A_X),
+            pair_2.at("fold_a", FOLD_A_X), copies.at("fold_a", FOLD_A_X)])
+join("m3", [sinks_1.at("fold_b", FOLD_B_X), sinks_2.at("fold_b", FOLD_B_X), pair_1.at("fold_b", FOLD_B_X),
+            pair_2.at("fold_b", FOLD_B_X), copies.at("fold_b", FOLD_B_X)])
+join("m3", [tail.at("tail", TAIL_X), pair_1.at("tail", TAIL_X), pair_2.at("tail", TAIL_X)])
+for group in (pair_1, pair_2):
+    wire("m2", pair_rail, group.track["tail"], group.x0, group.track["tail"])
+    wire("m2", group.x1, group.track["tail"], switch_1.x0, group.track["tail"])
+for group in (switch_1, switch_2):
+    wire("m2", group.x1, group.track["tail"], switch_rail, group.track["tail"])
+
+join("m3", [mirror_1.at("mir_a", 3.6), mirror_2.at("mir_a", 3.6), npair_1.at("mir_a", 3.6), npair_2.at("mir_a", 3.6)])
+join("m3", [mirror_1.at("mir_b", 10.0), mirror_2.at("mir_b", 10.0), mirror_cascode_b.at("mir_b", 10.0),
+            npair_1.at("mir_b", 10.0), npair_2.at("mir_b", 10.0)])
+
+join("m3", [npair_1.at("inp", 5.0), npair_2.at("inp", 5.0), (5.0, inp_row, "m4")])
+join("m3", [pair_1.at("inp", 25.0), pair_2.at("inp", 25.0), (25.0, inp_row, "m4")])
+join("m4", [(5.0, inp_row, "m3"), (25.0, inp_row, "m3")])
+join("m3", [npair_1.at("inn", 8.6), npair_2.at("inn", 8.6), (8.6, inn_row, "m4")])
+join("m3", [pair_1.at("inn", 27.0), pair_2.at("inn", 27.0), (27.0, inn_row, "m4")])
+join("m4", [(8.6, inn_row, "m3"), (27.0, inn_row, "m3")])
+
+vsw_x = switch_1.x0 + 3.0
+join("m3", [switch_1.at("vsw", vsw_x), switch_2.at("vsw", vsw_x)])
+switch_x = switch_1.x1 - 3.0
+join("m3", [switch_1.at("switch", switch_x), switch_2.at("switch", switch_x), (switch_x, switch_row, "m4")])
+for number, group in enumerate((ntail_1, ntail_2, ntail_3)):
+    # each row's gate bus meets the diode drains
+    x = tail_x0 + 8.0 + 0.8 * number
+    join("m3", [(x, group.bus["switch"][0], "m1"), group.at("switch", x)])
+join("m3", [ntail_1.at("switch", tail_x0 + 12.0), ntail_2.at("switch", tail_x0 + 12.0), ntail_3.at("switch", tail_x0 + 12.0),
+            (tail_x0 + 12.0, switch_row, "m4")])
+join("m4", [(switch_x, switch_row, "m3"), (tail_x0 + 12.0, switch_row, "m3")])
+
+join("m3", [npair_1.at("ntail", 6.8), npair_2.at("ntail", 6.8), (6.8, ntail_row, "m4")])
+join("m3", [ntail_1.at("ntail", tail_x0 + 20.0), ntail_2.at("ntail", tail_x0 + 20.0), ntail_3.at("ntail", tail_x0 + 20.0),
+            (tail_x0 + 20.0, ntail_row, "m4")])
+join("m4", [(6.8, ntail_row, "m3"), (tail_x0 + 20.0, ntail_row, "m3")])
+
+copy_x = copies.bus["copy"][2] - 0.5
+join("m3", [(copy_x, copies.bus["copy"][0], "m1"), copies.at("copy", copy_x), (copy_x, copy_row, "m4")])
+join("m3", [ntail_1.at("copy", tail_x0 + 28.0), ntail_2.at("copy", tail_x0 + 28.0), ntail_3.at("copy", tail_x0 + 28.0),
+            (tail_x0 + 28.0, copy_row, "m4")])
+join("m4", [(copy_x, copy_row, "m3"), (tail_x0 + 28.0, copy_row, "m3")])
+join("m3", [(30.0, vdd_top, "m4"), copies.at("vdd", 30.0), (30.0, copy_rail, "m2")])
+
 # ports
 
-for net, x, y, metal in [("vdd", cap_x, vdd_top, "m4"), ("vss", 45.0, bottom_rail, "m2"), ("inp", 5.0, 22.0, "m3"),
-                         ("inn", 9.6, 27.0, "m3"), ("line", right, output_n.track["line"], "m5"),
-                         ("fold_a", cap_x - 3.0, cascode_a.track["fold_a"], "m4"), ("fold_b", 7.8, 18.5, "m3"),
+for net, x, y, metal in [("vdd", cap_x, vdd_top, "m4"), ("vss", 45.0, bottom_rail, "m2"), ("inp", 5.0, band + 2.0, "m3"), ("vsw", vsw_x, switch_1.bus["vsw"][0], "m1"),
+                         ("inn", 8.6, band + 7.6, "m3"), ("line", right, output_n.track["line"], "m5"),
+                         ("fold_a", cap_x - 3.0, cascode_a.track["fold_a"], "m4"), ("fold_b", FOLD_B_X, 18.5, "m3"),
                          ("gp", right, output_p.bus["gp"][0], "m5"), ("vbn", 20.0, 6.0, "m3"),
                          ("vcn", vcn_x, fold_ref.bus["vcn"][0], "m3"), ("vbp", cap_x, vbp_top, "m4"),
                          ("vcp", cap_x, vcp_top, "m4"), ("irep", right + 8.0, replica_cascode.track["irep"], "m3")]:
