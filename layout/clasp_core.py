@@ -455,8 +455,8 @@ for level, start in ((vdd_top, 30.0), (vbp_top, 25.0), (vcp_top, 27.0)):
 
 band = 62.0
 npair_rail = tap("ptap1", 0.3, band - 2.2, 12.8)
-npair_1 = Group("nmos", 2.6, band, 0.5, 3.5, "dABd", NPAIR, ["ntail", "mir_a", "mir_b"])
-npair_2 = Group("nmos", 2.6, band + 5.6, 0.5, 3.5, "dBAd", NPAIR, ["ntail", "mir_a", "mir_b"])
+npair_1 = Group("nmos", 2.6, band, 0.5, 3.25, "dABd", NPAIR, ["ntail", "mir_a", "mir_b"])
+npair_2 = Group("nmos", 2.6, band + 5.6, 0.5, 3.25, "dBAd", NPAIR, ["ntail", "mir_a", "mir_b"])
 
 pair_rail = tap("ntap1", 15.4, band - 0.7, 11.0, vertical=True)
 pair_1 = Group("pmos", 17.4, band, 0.5, 4.0, "dABd", PAIR, ["tail", "fold_a", "fold_b"])

@@ -14,8 +14,8 @@ XMswitch switch vsw tail tail sg13_lv_pmos w=144u l=0.5u ng=36
 * nmos pair and its tail, fed by the switch current
 XMswitch_diode switch switch vss vss sg13_lv_nmos w=4u l=4u m=12 ; twelve units at the full tail
 XMntail ntail switch vss vss sg13_lv_nmos w=4u l=4u m=11 ; eleven of twelve, because its drain sits higher and weak inversion gives it about 10 % more there
-XMinna mir_a inp ntail vss sg13_lv_nmos w=28u l=0.5u ng=8 ; gm/id near 27 at 7 uA, a little above the pmos pair, to fill the dip where the nmos tail nears triode at ss_cold; drain on the gp side like XMina
-XMinnb mir_b inn ntail vss sg13_lv_nmos w=28u l=0.5u ng=8 ; as XMinna
+XMinna mir_a inp ntail vss sg13_lv_nmos w=26u l=0.5u ng=8 ; gm/id near 27 at 7 uA, a little above the pmos pair, to fill the dip where the nmos tail nears triode at ss_cold; drain on the gp side like XMina
+XMinnb mir_b inn ntail vss sg13_lv_nmos w=26u l=0.5u ng=8 ; as XMinna
 
 * switch-current copies into the folding nodes
 * Each folding node gets back the full switch current, so the mirror carries the same current
