@@ -4,7 +4,7 @@ CONFIG := signoff/clasp.toml
 CORE_CONFIG := signoff/clasp_core.toml
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all rtl logic model layout layout-plot flow test signoff check macro oplist crossings datasheet kit-rules record-noise record-trim record-rejection clean
+.PHONY: all rtl logic model layout layout-plot flow test signoff check macro oplist crossings datasheet kit-rules record-noise record-trim record-rejection record-handover clean
 
 all: rtl model
 
@@ -57,9 +57,10 @@ macro: rtl layout
 
 oplist: layout
 	$(SIGNOFF) sim $(CONFIG) oplist --corner tt --schematic --out build/oplist_tt
-	$(SIGNOFF) sim $(CONFIG) oplist --corner ss_cold --schematic --at vthr=0.2,0.35 --out build/oplist_ss_cold
-	$(SIGNOFF) sim $(CONFIG) oplist --corner ff_hot --schematic --at vthr=0.2,0.35 --out build/oplist_ff_hot
+	$(foreach corner,ss_cold ss_hot ff_hot,$(SIGNOFF) sim $(CONFIG) oplist --corner $(corner) --schematic --at vthr=$(OPLIST_THRESHOLDS) --out build/oplist_$(corner) &&) true
 	cat build/oplist_*/spec/oplist/*/command.log
+
+OPLIST_THRESHOLDS := 0.2,0.35,0.4,0.45,0.5,0.6,0.7,0.8
 
 # crossings of the supply, temperature and passive ranges beyond the macro's four corners
 CROSSING_CORNERS := ss_cold_high ff_hot_low ff_cold_high ss_hot_bcs ff_hot_wcs
@@ -91,6 +92,17 @@ record-rejection: rtl model layout
 
 datasheet:
 	$(PYTHON) -m clasp.datasheet build/signoff/clasp build/signoff/clasp_core doc/datasheet.md doc/plots
+
+# the hand-over sweep: pair currents, gm, unity-gain frequency and phase margin against thr
+HANDOVER_THRESHOLDS := 0.2,0.25,0.3,0.35,0.4,0.45,0.5,0.55,0.6,0.65,0.7,0.75,0.8
+
+record-handover: rtl model layout
+	rm -rf build/records/handover
+	$(SIGNOFF) sim $(CONFIG) handover --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/records/handover
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt,ss_cold,ss_hot,ff_hot --at vthr=$(HANDOVER_THRESHOLDS) --out build/records/handover_loop
+	mkdir -p build/records/handover/spec/loop
+	cp -r build/records/handover_loop/spec/loop/. build/records/handover/spec/loop/
+	$(PYTHON) -m clasp.handover_record build/records/handover doc/records doc/plots --command "make record-handover"
 
 # output noise at the four corners, an estimate from .noise
 record-noise: layout
