@@ -8,6 +8,7 @@ from clasp.ngspice import ROOT, Model, circuit, command, held_pins, includes, ne
 from clasp.trim import code_bits, code_name
 
 THRESHOLD = 0.275
+TOP = 0.8
 TABLE_CODES = [-32, -1, 0, 31]
 FORCE = 0.05
 OSDI = ROOT / "build" / "model" / "clasp_buffer.osdi"
@@ -32,7 +33,7 @@ def buffer(parameters):
     return Model(CARD, model_card(parameters), OSDI)
 
 
-def ac_deck(device, preamble, control=()):
+def ac_deck(device, preamble, control=(), threshold=THRESHOLD):
     """Loop gain by series injection between line and sense, and the rejection from vdd to the line."""
     lines = ["* loop gain and supply rejection", *preamble, "", "vlow low 0 0"]
     for number, supply in ((1, "{vdd}"), (2, "dc {vdd} ac 1")):
@@ -42,7 +43,7 @@ def ac_deck(device, preamble, control=()):
             f"vsupply{number} vdd{number} 0 {supply}",
             f"ibias{number} vdd{number} ibias{number} 10u",
             f"rbias{number} ibias{number} 0 10meg",
-            f"vthr{number} thr{number}_src 0 {THRESHOLD}",
+            f"vthr{number} thr{number}_src 0 {threshold}",
             f"rthr{number} thr{number}_src thr{number} 1k",
             device(f"{number} vdd{number} 0 ibias{number} thr{number} {sense} line{number}"
                    f" low low low low low low low low cmp{number}"),
@@ -112,6 +113,20 @@ def block_runs(folder, vdd):
     return responses(transistors), printed
 
 
+def top_runs(folder, parameters):
+    """The loop at the top of the threshold range, on the transistors and on the model fitted at 0.275 V."""
+    found = []
+    for name, device, preamble, control in (
+            ("transistors_top", transistor_device, includes(), ()),
+            ("model_top", model_device, [f".param vdd={parameters['vdd_fit']:.9g}", buffer(parameters).card],
+             preload(buffer(parameters)))):
+        runs = folder / name
+        runs.mkdir(exist_ok=True)
+        simulate(runs, "ac", ac_deck(device, preamble, control, TOP))
+        found.append(responses(runs)[0])
+    return found
+
+
 def responses(folder):
     gain = waves.read(folder / "loop_gain.txt", 5)
     loop = measure.loop_gain(waves.complex_column(gain, 1), waves.complex_column(gain, 3))
@@ -155,8 +170,13 @@ def run(folder):
     ugb = measure.unity_gain_frequency(*sweeps["loop"])
     ugb_model = measure.unity_gain_frequency(*sweeps["model_loop"])
     (folder / "model_card.txt").write_text(model_card(parameters) + "\n")
+    top, top_model = top_runs(folder, parameters)
+    ugb_top = measure.unity_gain_frequency(*top)
+    ugb_top_model = measure.unity_gain_frequency(*top_model)
     return {
         "ugb_error_pct": 100 * abs(ugb_model - ugb) / ugb,
+        "ugb_top_error_pct": 100 * abs(ugb_top_model - ugb_top) / ugb_top,
+        "ugb_top_mhz": ugb_top / 1e6,
         "ugb_mhz": ugb / 1e6,
         "ugb_model_mhz": ugb_model / 1e6,
         "pm_deg": measure.phase_margin(*sweeps["loop"]),
