@@ -242,9 +242,12 @@ OUTPUT_N = {"O": Unit(15, "gn", "vss", "line"), "R": Unit(1, "rep_gate", "vss", 
 OUTPUT_P = {"P": Unit(8, "gp", "vdd", "line")}
 REPLICA_CASCODE = {"C": Unit(6, "vcp", "irep", "rep_drain")}
 HOLD_LOAD = {"D": Unit(1, "hold_mirror", "vss", "hold_mirror"), "L": Unit(1, "hold_mirror", "vss", "rep_gate")}
-HOLD_CAP = {"K": Unit(1, "rep_gate", "vss", "vss")}
 HOLD_PAIR = {"D": Unit(1, "rep_drain", "hold_tail", "hold_mirror"), "L": Unit(1, "line", "hold_tail", "rep_gate", "above")}
 HOLD_TAIL = {"T": Unit(1, "vbp", "vdd", "hold_tail")}
+HOLD_NPAIR = {"D": Unit(1, "rep_drain", "hold_ntail", "hold_up"), "L": Unit(1, "line", "hold_ntail", "hold_down", "above")}
+HOLD_NTAIL = {"T": Unit(1, "vbn", "vss", "hold_ntail")}
+HOLD_UP = {"A": Unit(2, "hold_up", "vdd", "hold_up"), "a": Unit(2, "hold_up", "vdd", "rep_gate")}
+HOLD_DOWN = {"B": Unit(2, "hold_down", "vdd", "hold_down"), "b": Unit(2, "hold_down", "vdd", "hold_mirror")}
 
 # fold stage, left
 
@@ -311,12 +314,11 @@ capacitor(cap_x, 28.4, CAP)
 right = cap_x + CAP + 1.5
 output_n = Group("nmos", right, 2.5, 0.2, 3.0, "dORd", OUTPUT_N, ["vss", "line", "rep_drain"])
 hold_load = Group("nmos", right, 7.5, 2.0, 1.0, "DL", HOLD_LOAD, ["vss", "hold_mirror", "rep_gate"])
-hold_cap = Group("nmos", right + 6.6, 7.5, 8.0, 8.0, "K", HOLD_CAP, ["vss"])
 right_rail = tap("ptap1", right, 16.5, 16.5)
 # Rq in ten 17 um segments, so that it stands no taller than the capacitors beside it
 rq_gn, rq_rep_gate = resistor(right + 0.7, 18.6, 10, 17.0)
 
-hold_pair = Group("pmos", right + 10.1, 20.0, 1.0, 4.0, "DL", HOLD_PAIR, ["hold_tail", "hold_mirror", "rep_gate"])
+hold_pair = Group("pmos", right + 10.1, 20.0, 2.1, 3.0, "DL", HOLD_PAIR, ["hold_tail", "hold_mirror", "rep_gate"])
 hold_rail = tap("ntap1", hold_pair.x1 + 0.8, 19.4, 6.0, vertical=True)
 rect("nwell", hold_pair.x0 - 0.6, 18.8, hold_pair.x1 + 2.3, 25.9)
 
@@ -430,9 +432,9 @@ join("m5", [(cap_x + CAP, output_n.track["line"], "m5"), (line_x, output_n.track
 join("m3", [output_n.at("line", line_x), (line_x, hold_pair.bus["line"][0], "m4"), output_p.at("line", line_x)])
 join("m4", [(line_x, hold_pair.bus["line"][0], "m3"), hold_pair.at("line", right + 12.5)])
 join("m5", [(cap_x + CAP, output_p.bus["gp"][0], "m5"), output_p.at("gp", gn_x + 0.5)])
-join("m3", [output_n.at("rep_gate", rep_gate_x), hold_cap.at("rep_gate", rep_gate_x), (rep_gate_x, hold_load.track["rep_gate"], "m2"),
+join("m3", [output_n.at("rep_gate", rep_gate_x), (rep_gate_x, hold_load.track["rep_gate"], "m3"),
             (rep_gate_x, rq_rep_gate[1], "m3"), (rep_gate_x, hold_pair.track["rep_gate"], "m2")])
-wire("m2", hold_load.x1, hold_load.track["rep_gate"], rep_gate_x, hold_load.track["rep_gate"])
+join("m3", [hold_load.at("rep_gate", hold_load.x1), (rep_gate_x, hold_load.track["rep_gate"], "m3")])
 wire("m2", rep_gate_x, hold_pair.track["rep_gate"], hold_pair.x0, hold_pair.track["rep_gate"])
 join("m3", [landed(*rq_rep_gate, "m1", "m3"), (rep_gate_x, rq_rep_gate[1], "m3")])
 join("m3", [output_n.at("rep_drain", rep_drain_x), hold_pair.at("rep_drain", rep_drain_x), replica_cascode.at("rep_drain", rep_drain_x)])
@@ -443,8 +445,7 @@ wire("m2", hold_pair.x1, hold_pair.track["hold_tail"], hold_rail, hold_pair.trac
 join("m3", [hold_pair.at("hold_tail", right + 14.0), hold_tail.at("hold_tail", right + 14.0)])
 join("m3", [(right + 0.5, bottom_rail, "m2"), output_n.at("vss", right + 0.5), hold_load.at("vss", right + 0.5),
             (right + 0.5, right_rail, "m2")])
-join("m3", [(right + 13.4, bottom_rail, "m2"), output_n.at("vss", right + 13.4), hold_cap.at("vss", right + 13.4),
-            (right + 13.4, right_rail, "m2")])
+join("m3", [(right + 13.4, bottom_rail, "m2"), output_n.at("vss", right + 13.4), (right + 13.4, right_rail, "m2")])
 join("m3", [output_p.at("vdd", right + 5.5), (right + 5.5, output_rail, "m2"), (right + 5.5, vdd_top, "m4")])
 join("m3", [hold_tail.at("vdd", right + 15.8), (right + 15.8, output_rail, "m2")])
 join("m3", [replica_cascode.at("vcp", right + 11.4), (right + 11.4, vcp_top, "m4")])
@@ -452,6 +453,39 @@ join("m3", [hold_tail.at("vbp", right + 14.8), (right + 14.8, vbp_top, "m4")])
 via(right + 8.0, replica_cascode.track["irep"], "m2", "m3")
 for level, start in ((vdd_top, 30.0), (vbp_top, 25.0), (vcp_top, 27.0)):
     join("m4", [(start, level, "m3"), (right + 15.8, level, "m4")])
+
+# replica drain amplifier, nmos pair and its pmos mirrors
+
+hold_npair = Group("nmos", right + 8.0, 7.5, 1.0, 4.0, "DL", HOLD_NPAIR, ["hold_ntail", "hold_up", "hold_down"])
+# the span puts the tail's track level with the pair's; 1.4 um keeps their track ends apart
+hold_ntail = Group("nmos", hold_npair.x1 + 1.4, 7.5, 3.0, 1.2, "T", HOLD_NTAIL, ["hold_ntail", "vss"], span=8 / 3)
+hold_up = Group("pmos", right + 9.3, 28.4, 0.5, 2.0, "Aa", HOLD_UP, ["vdd", "hold_up", "rep_gate"])
+hold_down = Group("pmos", right + 9.3, 32.4, 0.5, 2.0, "Bb", HOLD_DOWN, ["vdd", "hold_down", "hold_mirror"])
+# the well joins the output stage's, so the output rail ties it
+rect("nwell", right + 8.7, 27.75, max(hold_up.x1, hold_down.x1) + 0.6, 37.4)
+
+# miller capacitor over Rq, bottom plate on rep_drain
+MILLER = 14.0
+miller_x, miller_y = right + 1.0, 18.4
+capacitor(miller_x, miller_y, MILLER)
+
+line_gate_x, up_x, down_x, supply_x, bias_x = (right + offset for offset in (8.3, 9.75, 11.25, 13.0, 15.2))
+wire("m2", hold_npair.x1, hold_npair.track["hold_ntail"], hold_ntail.x0, hold_ntail.track["hold_ntail"])
+join("m3", [output_n.at("rep_drain", rep_drain_x), hold_npair.at("rep_drain", rep_drain_x)])
+join("m4", [(line_x, hold_npair.bus["line"][0], "m3"), hold_npair.at("line", line_gate_x)])
+join("m3", [hold_npair.at("hold_up", up_x), hold_up.at("hold_up", up_x), (up_x, hold_up.bus["hold_up"][0], "m1")])
+join("m3", [hold_npair.at("hold_down", down_x), hold_down.at("hold_down", down_x), (down_x, hold_down.bus["hold_down"][0], "m1")])
+join("m3", [(rep_gate_x, hold_pair.track["rep_gate"], "m3"), (rep_gate_x, hold_up.track["rep_gate"], "m2")])
+join("m3", [(hold_mirror_x, hold_pair.track["hold_mirror"], "m3"), (hold_mirror_x, hold_down.track["hold_mirror"], "m2")])
+wire("m2", hold_mirror_x, hold_down.track["hold_mirror"], hold_down.x0, hold_down.track["hold_mirror"])
+join("m3", [hold_up.at("vdd", supply_x), hold_down.at("vdd", supply_x), (supply_x, output_rail, "m2")])
+join("m3", [hold_ntail.at("vss", right + 13.4), (right + 13.4, right_rail, "m2")])
+# vbn continues along its Metal4 street under the Cc plate, where the sinks' gate capacitance holds it
+join("m4", [(cascode_b.x0 + 24.0, street["vbn"], "m4"), (bias_x, street["vbn"], "m3")])
+join("m3", [(bias_x, street["vbn"], "m4"), hold_ntail.at("vbn", bias_x)])
+top_plate(miller_x, miller_y, MILLER, rep_gate_x, 16.9)
+via(rep_gate_x, 16.9, "m3", "m5")
+join("m5", [(rep_drain_x, miller_y + MILLER, "m5"), (rep_drain_x, miller_y + MILLER + 1.2, "m3")])
 
 # ports
 

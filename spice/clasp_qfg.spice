@@ -11,8 +11,8 @@ XMrep_casc rep_drain vcp irep vdd sg13_lv_pmos w=26.4u l=0.3u ng=6 ; keeps the l
 
 * pmos pair
 XMhold_tail hold_tail vbp vdd vdd sg13_lv_pmos w=4u l=2u ; 2 uA, one tail unit
-XMhold_drain hold_mirror rep_drain hold_tail hold_tail sg13_lv_pmos w=2u l=1.4u ; weak inversion, 1 uA, narrow so that the line input keeps 50 mV at 0.2 V and ss_hot
-XMhold_line rep_gate line hold_tail hold_tail sg13_lv_pmos w=2u l=1.4u ; as Mhold_drain
+XMhold_drain hold_mirror rep_drain hold_tail hold_tail sg13_lv_pmos w=3u l=2.1u ; weak inversion, 1 uA, at a low w/l so that the line input keeps 50 mV at 0.2 V and ss_hot
+XMhold_line rep_gate line hold_tail hold_tail sg13_lv_pmos w=3u l=2.1u ; as Mhold_drain
 XMhold_diode hold_mirror hold_mirror vss vss sg13_lv_nmos w=1u l=2u
 XMhold_load rep_gate hold_mirror vss vss sg13_lv_nmos w=1u l=2u
 

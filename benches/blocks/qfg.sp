@@ -57,7 +57,7 @@ echo "iout_min_ua = $&iout_min_ua"
 echo "iout_max_ua = $&iout_max_ua"
 
 * drain loop gain from the closed loop: the line enters only the amplifier, so with
-* h = v(rep_drain)/v(line) the loop gain is h/(1 - h); its low-frequency value is taken at 1 kHz
+* h = v(rep_drain)/v(line) the loop gain is h/(1 - h)
 setplot const
 let phase_margin_min_deg = 180
 alter vline dc = 0.2
@@ -69,8 +69,6 @@ meas ac crossing_200 when loop_db=0 fall=1
 meas ac phase_200 find loop_phase when loop_db=0 fall=1
 let pm_200_deg = 180 + phase_200
 let ugf_200_mhz = crossing_200/1e6
-let gain_200_db = loop_db[0]
-echo "loop_gain_200_db = $&gain_200_db"
 echo "loop_ugf_200_mhz = $&ugf_200_mhz"
 echo "phase_margin_200_deg = $&pm_200_deg"
 if pm_200_deg < const.phase_margin_min_deg
@@ -85,8 +83,6 @@ meas ac crossing_350 when loop_db=0 fall=1
 meas ac phase_350 find loop_phase when loop_db=0 fall=1
 let pm_350_deg = 180 + phase_350
 let ugf_350_mhz = crossing_350/1e6
-let gain_350_db = loop_db[0]
-echo "loop_gain_350_db = $&gain_350_db"
 echo "loop_ugf_350_mhz = $&ugf_350_mhz"
 echo "phase_margin_350_deg = $&pm_350_deg"
 if pm_350_deg < const.phase_margin_min_deg
@@ -101,8 +97,6 @@ meas ac crossing_500 when loop_db=0 fall=1
 meas ac phase_500 find loop_phase when loop_db=0 fall=1
 let pm_500_deg = 180 + phase_500
 let ugf_500_mhz = crossing_500/1e6
-let gain_500_db = loop_db[0]
-echo "loop_gain_500_db = $&gain_500_db"
 echo "loop_ugf_500_mhz = $&ugf_500_mhz"
 echo "phase_margin_500_deg = $&pm_500_deg"
 if pm_500_deg < const.phase_margin_min_deg
@@ -117,8 +111,6 @@ meas ac crossing_650 when loop_db=0 fall=1
 meas ac phase_650 find loop_phase when loop_db=0 fall=1
 let pm_650_deg = 180 + phase_650
 let ugf_650_mhz = crossing_650/1e6
-let gain_650_db = loop_db[0]
-echo "loop_gain_650_db = $&gain_650_db"
 echo "loop_ugf_650_mhz = $&ugf_650_mhz"
 echo "phase_margin_650_deg = $&pm_650_deg"
 if pm_650_deg < const.phase_margin_min_deg
@@ -133,8 +125,6 @@ meas ac crossing_800 when loop_db=0 fall=1
 meas ac phase_800 find loop_phase when loop_db=0 fall=1
 let pm_800_deg = 180 + phase_800
 let ugf_800_mhz = crossing_800/1e6
-let gain_800_db = loop_db[0]
-echo "loop_gain_800_db = $&gain_800_db"
 echo "loop_ugf_800_mhz = $&ugf_800_mhz"
 echo "phase_margin_800_deg = $&pm_800_deg"
 if pm_800_deg < const.phase_margin_min_deg
