@@ -116,6 +116,9 @@ def low_frequency_gain_db(frequency, loop, start_limit=45.0):
 def phase_fall_frequency(frequency, response, degrees=45.0):
     frequency = _frequencies(frequency)
     phase = _unwrapped_phase(np.asarray(response, dtype=complex))
+    # a current into a capacitor leads by less than a turn above its pole, so the top of the sweep
+    # fixes the turn; a low-frequency path can take the start past 180 deg
+    phase -= 360.0 * np.round(phase[-1] / 360.0)
     if phase[0] <= degrees:
         raise MeasureError(f"phase starts at {phase[0]:.1f} deg, not above {degrees:g}")
     below = np.flatnonzero(phase <= degrees)

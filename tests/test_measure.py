@@ -82,6 +82,17 @@ def test_buffer_pole(gms, fold):
     assert measure.phase_fall_frequency(frequency, response) == pytest.approx(expected, rel=0.01)
 
 
+def test_buffer_pole_with_a_start_past_180_degrees():
+    # a low-frequency lead that fades a decade below the pole takes the start past 180 deg
+    frequency = frequencies(start=1e6)
+    lead = np.radians(120.0) / (1 + (frequency / 3e6) ** 2)
+    response = buffer_pole(frequency, 1.3e-3, 1e-12, 0.3e-12) * np.exp(1j * lead)
+    assert np.degrees(np.angle(response[0])) < 0
+    phase = np.degrees(np.unwrap(np.angle(response[::-1])))[::-1]
+    expected = np.interp(-45.0, -phase, frequency)
+    assert measure.phase_fall_frequency(frequency, response) == pytest.approx(expected, rel=0.02)
+
+
 def test_buffer_pole_beyond_sweep_fails():
     frequency = frequencies(start=1e3, stop=10e6)
     with pytest.raises(MeasureError):
