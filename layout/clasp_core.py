@@ -247,7 +247,7 @@ SHIFT_R = {"S": Unit(4, "fold_ref", "shift_r", "vss")}
 # the replica is one more finger of the output nmos, drawn beside it
 OUTPUT_N = {"O": Unit(15, "gn", "vss", "line"), "R": Unit(1, "rep_gate", "vss", "rep_drain", "above"), "d": dummy("vss")}
 OUTPUT_P = {"P": Unit(8, "gp", "vdd", "line")}
-REPLICA_CASCODE = {"C": Unit(6, "vcp", "irep", "rep_drain")}
+REPLICA_SOURCE = {"D": Unit(2, "irep", "vdd", "irep"), "S": Unit(2, "irep", "vdd", "rep_drain")}
 HOLD_LOAD = {"D": Unit(1, "hold_mirror", "vss", "hold_mirror"), "L": Unit(1, "hold_mirror", "vss", "rep_gate")}
 HOLD_PAIR = {"D": Unit(1, "rep_drain", "hold_tail", "hold_mirror"), "L": Unit(1, "line", "hold_tail", "rep_gate", "above")}
 HOLD_TAIL = {"T": Unit(1, "vbp", "vdd", "hold_tail")}
@@ -325,8 +325,8 @@ hold_rail = tap("ntap1", hold_pair.x1 + 0.8, 19.4, 6.0, vertical=True)
 rect("nwell", hold_pair.x0 - 0.6, 18.8, hold_pair.x1 + 2.3, 25.9)
 
 output_p = Group("pmos", right + 0.7, 38.0, 0.25, 4.5, "P", OUTPUT_P, ["line", "vdd"])
-replica_cascode = Group("pmos", output_p.x1 + 1.5, 38.0, 0.3, 4.4, "C", REPLICA_CASCODE, ["irep", "rep_drain"])
-hold_tail = Group("pmos", replica_cascode.x1 + 1.5, 38.0, 2.0, 4.0, "T", HOLD_TAIL, ["vdd", "hold_tail"])
+replica_source = Group("pmos", output_p.x1 + 1.5, 38.0, 0.5, 4.4, "DS", REPLICA_SOURCE, ["vdd", "irep", "rep_drain"])
+hold_tail = Group("pmos", replica_source.x1 + 1.5, 38.0, 2.0, 4.0, "T", HOLD_TAIL, ["vdd", "hold_tail"])
 output_rail = tap("ntap1", right + 0.5, 43.2, hold_tail.x1 - right)
 rect("nwell", right + 0.1, 37.3, hold_tail.x1 + 0.6, 44.7)
 bottom_rail = tap("ptap1", 0.3, 0.0, hold_tail.x1 + 0.3)
@@ -432,7 +432,7 @@ join("m3", [output_n.at("rep_gate", rep_gate_x), (rep_gate_x, hold_load.track["r
 join("m3", [hold_load.at("rep_gate", hold_load.x1), (rep_gate_x, hold_load.track["rep_gate"], "m3")])
 wire("m2", rep_gate_x, hold_pair.track["rep_gate"], hold_pair.x0, hold_pair.track["rep_gate"])
 join("m3", [landed(*rq_rep_gate, "m1", "m3"), (rep_gate_x, rq_rep_gate[1], "m3")])
-join("m3", [output_n.at("rep_drain", rep_drain_x), hold_pair.at("rep_drain", rep_drain_x), replica_cascode.at("rep_drain", rep_drain_x)])
+join("m3", [output_n.at("rep_drain", rep_drain_x), hold_pair.at("rep_drain", rep_drain_x), replica_source.at("rep_drain", rep_drain_x)])
 join("m3", [(hold_mirror_x, hold_load.bus["hold_mirror"][0], "m1"), hold_load.at("hold_mirror", hold_mirror_x),
             (hold_mirror_x, hold_pair.track["hold_mirror"], "m2")])
 wire("m2", hold_mirror_x, hold_pair.track["hold_mirror"], hold_pair.x0, hold_pair.track["hold_mirror"])
@@ -443,9 +443,10 @@ join("m3", [(right + 0.5, bottom_rail, "m2"), output_n.at("vss", right + 0.5), h
 join("m3", [(right + 13.4, bottom_rail, "m2"), output_n.at("vss", right + 13.4), (right + 13.4, right_rail, "m2")])
 join("m3", [output_p.at("vdd", right + 5.5), (right + 5.5, output_rail, "m2"), (right + 5.5, vdd_top, "m4")])
 join("m3", [hold_tail.at("vdd", right + 15.8), (right + 15.8, output_rail, "m2")])
-join("m3", [replica_cascode.at("vcp", right + 11.4), (right + 11.4, vcp_top, "m4")])
+join("m3", [(replica_source.bus["irep"][1] + 0.2, replica_source.bus["irep"][0], "m1"), replica_source.at("irep", replica_source.bus["irep"][1] + 0.2)])
+join("m3", [replica_source.at("vdd", replica_source.x1 - 0.4), (replica_source.x1 - 0.4, output_rail, "m2")])
 join("m3", [hold_tail.at("vbp", right + 14.8), (right + 14.8, vbp_top, "m4")])
-via(right + 8.0, replica_cascode.track["irep"], "m2", "m3")
+
 for level, start in ((vdd_top, 30.0), (vbp_top, 25.0), (vcp_top, 27.0)):
     join("m4", [(start, level, "m3"), (right + 15.8, level, "m4")])
 
@@ -577,7 +578,7 @@ for net, x, y, metal in [("vdd", cap_x, vdd_top, "m4"), ("vss", 45.0, bottom_rai
                          ("fold_a", cap_x - 3.0, cascode_a.track["fold_a"], "m4"), ("fold_b", FOLD_B_X, 18.5, "m3"),
                          ("gp", right, output_p.bus["gp"][0], "m5"), ("vbn", 20.0, 6.0, "m3"),
                          ("vcn", vcn_x, fold_ref.bus["vcn"][0], "m3"), ("vbp", cap_x, vbp_top, "m4"),
-                         ("vcp", cap_x, vcp_top, "m4"), ("irep", right + 8.0, replica_cascode.track["irep"], "m3")]:
+                         ("vcp", cap_x, vcp_top, "m4"), ("irep", replica_source.bus["irep"][1] + 0.2, replica_source.track["irep"], "m3")]:
     label(net, x, y, metal)
 
 layout.write(GDS)

@@ -26,8 +26,9 @@ XRcp_mirror vdd cp_x vss rppd w=0.5u l=50u ; 28 kOhm, 0.28 V across the mirror d
 XMcp_diode vcp vcp cp_x vdd sg13_lv_pmos w=26.4u l=0.3u ng=6 ; mirror-cascode fingers at their density
 XMcp_sink vcp ref vss vss sg13_lv_nmos w=3u l=6u m=7 ; 10 uA, seven reference units, no room for a cascode under vcp
 
-* replica current
-XMrep irep vbp vdd vdd sg13_lv_pmos w=4u l=2u m=5 ; 10 uA to the output replica, no room for a cascode under irep
+* replica current, sunk from the core's replica diode
+XMrep_sink rep_x ref vss vss sg13_lv_nmos w=3u l=6u m=7 ; 10 uA, seven reference units
+XMrep_casc irep ibias rep_x vss sg13_lv_nmos w=2u l=0.5u m=7 ; as the reference cascode
 
 * trim reference
 XMtr_sink tr_x ref vss vss sg13_lv_nmos w=3u l=6u m=2 ; 2.86 uA in two reference units, a 0.5 mV step with gm1 near 178 uS

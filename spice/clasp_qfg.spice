@@ -1,8 +1,13 @@
-.subckt clasp_qfg vdd vss gp gn irep line vbp vcp vbn
+.subckt clasp_qfg vdd vss gp gn irep line vbp vbn
 
 * replica, drain held at the line level
 XMrep rep_drain rep_gate vss vss sg13_lv_nmos w=3u l=0.2u ; 1:15 of the output nmos
-XMrep_casc rep_drain vcp irep vdd sg13_lv_pmos w=26.4u l=0.3u ng=6 ; keeps the line off irep and vbp, at the mirror cascodes' density
+
+* replica current, mirrored from the sink on irep
+* A local diode takes the bias sink, so the line's swing on rep_drain reaches only this low-impedance
+* gate and never vbp. A cascode from vcp has no room above about 0.65 V at 1.08 V.
+XMrep_diode irep irep vdd vdd sg13_lv_pmos w=8.8u l=0.5u ng=2 ; 10 uA, keeps 50 mV across the source at 0.8 V and ss_cold
+XMrep_source rep_drain irep vdd vdd sg13_lv_pmos w=8.8u l=0.5u ng=2 ; 1:1
 
 * replica drain amplifier
 * Two pairs compare the replica drain with the line, and their output currents reach rep_gate
