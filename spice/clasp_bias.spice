@@ -11,19 +11,23 @@ XMbp_sink bp_x ref vss vss sg13_lv_nmos w=3u l=6u m=7 ; 10 uA, seven reference u
 XMbp_casc vbp ibias bp_x vss sg13_lv_nmos w=2u l=0.5u m=7 ; as the reference cascode
 XMbp_diode vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u m=5 ; five tail units at 10 uA
 
-* cascode gate, one cascode vgs above a resistor drop that sets the folding nodes
-XMcn_src vcn vbp vdd vdd sg13_lv_pmos w=4u l=2u m=5 ; 10 uA, five tail units, no room for a cascode at ss_cold
-XMcn_diode vcn vcn cn_x vss sg13_lv_nmos w=4u l=0.4u m=2 ; folded-cascode fingers near their density
-XRcn_fold cn_x vss vss rppd w=0.5u l=55u ; 31 kOhm, 0.31 V at the folding nodes
+* cascode gate, a dense diode of the cascodes' length
+* Its vgs exceeds the folding reference's by about the sinks' vdsat plus 50 mV, and it follows that
+* vdsat across process and temperature with no resistor corner in it. Three units at 30 uA keep the
+* diode's mismatch near that of the folding reference, where one unit at 10 uA would double it.
+XMcn_src vcn vbp vdd vdd sg13_lv_pmos w=4u l=2u m=15 ; 30 uA, fifteen tail units, no room for a cascode at ss_cold
+XMcn_diode vcn vcn vss vss sg13_lv_nmos w=0.32u l=0.32u m=3 ; 23 times the cascodes' density, folding nodes 277 to 295 mV at ff and 105 C
 
 * folding sink gate
 XMbn_src bn_x vbp vdd vdd sg13_lv_pmos w=4u l=2u m=5 ; 10 uA, five tail units
-XMbn_casc vbn vcp bn_x vdd sg13_lv_pmos w=26.4u l=0.3u ng=6 m=3 ; a third of the vcp diode's density, so bn_x sits about 0.3 V below vdd
+XMbn_casc vbn vcp bn_x vdd sg13_lv_pmos w=26.4u l=0.3u ng=6 m=3 ; wide, so bn_x sits 0.25 to 0.32 V below vdd under the dense vcp diode
 XMbn vbn vbn vss vss sg13_lv_nmos w=6u l=3u ; one folding-sink unit
 
-* mirror cascode gate
-XRcp_mirror vdd cp_x vss rppd w=0.5u l=50u ; 28 kOhm, 0.28 V across the mirror devices
-XMcp_diode vcp vcp cp_x vdd sg13_lv_pmos w=26.4u l=0.3u ng=6 ; mirror-cascode fingers at their density
+* mirror cascode gate, a dense diode of the mirror cascodes' length
+* Its vsg less the mirror cascodes' sets the fold mirror's drop, which follows the mirror's vdsat.
+* The diode is sized to give the mirror 50 mV at ss and 105 C. At ff and 105 C the mirror and its
+* cascode cannot both keep 50 mV, and the cascode takes the shortfall.
+XMcp_diode vcp vcp vdd vdd sg13_lv_pmos w=0.84u l=0.3u ; 32 times the mirror cascodes' density
 XMcp_sink vcp ref vss vss sg13_lv_nmos w=3u l=6u m=7 ; 10 uA, seven reference units, no room for a cascode under vcp
 
 * replica current
