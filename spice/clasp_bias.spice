@@ -13,8 +13,8 @@ XMbp_diode vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u m=5 ; five tail units at 10 uA
 
 * cascode gate, a dense diode of the cascodes' length
 * Its vgs exceeds the folding reference's by about the sinks' vdsat plus 50 mV, and it follows that
-* vdsat across process and temperature with no resistor corner in it. Three units at 30 uA keep the
-* diode's mismatch near that of the folding reference, where one unit at 10 uA would double it.
+* vdsat across process and temperature with no resistor corner in it. It takes three units at 30 uA,
+* because one unit at 10 uA doubles the mismatch spread of the folding nodes.
 XMcn_src vcn vbp vdd vdd sg13_lv_pmos w=4u l=2u m=15 ; 30 uA, fifteen tail units, no room for a cascode at ss_cold
 XMcn_diode vcn vcn vss vss sg13_lv_nmos w=0.32u l=0.32u m=3 ; 23 times the cascodes' density, folding nodes 277 to 295 mV at ff and 105 C
 

@@ -111,8 +111,9 @@ units (unity-gain frequency 10.5 MHz at ss_hot, and in a separate run of the mod
 patched copy the model's fitted one 14.2 MHz at tt against 23.4 MHz), the search register taking
 `cmp` half a clock early (76205 logic-bench failures), and the input pair's n-well tied to vdd in
 the layout (LVS). The verdicts are SIGNOFF PASS for clasp_core and for clasp. signoff/pending holds
-one listed design case and no row: at two corner crossings some devices keep less than the 50 mV of
-headroom that the architecture's Headroom section asks for while every row holds (doc/crossings.md).
+one listed design case and no row: at ff and 105 C (ff_hot and the crossings ff_hot_wcs and
+ff_hot_low) some devices of the fold stage keep less than the 50 mV of headroom that the
+architecture's Headroom section asks for while every row holds (doc/crossings.md).
 The whole .ci/run took 22 min 21 s on 8 cores, with the two long records of the model running beside it.
 
 ## Model and long records

@@ -29,9 +29,9 @@ build/crossings/BENCH-CORNER:
 | clasp_trim | dac (benches/blocks/dac.sp) | none |
 | clasp_mode | mode (benches/blocks/mode.sp) | none |
 
-Every figure below is from one run of `make -k -j3 crossings` at commit 3d81cde, on the schematic
-netlists (no extracted layout), with both cascode boosters in clasp_fold and the cascoded bias of
-the operating-point listing. All 25 runs finished without an error, in 2 min 32 s.
+Every figure below is from one run of `make -k -j2 crossings` at commit 5d38e00, on the schematic
+netlists (no extracted layout), with both cascode boosters in clasp_fold and the folding and mirror
+levels of clasp_bias taken from dense diodes. All 25 runs finished without an error, in 2 min 24 s.
 
 ## Rows
 
@@ -39,14 +39,14 @@ Each entry is the worse of the two thresholds, and the quiescent current gives b
 
 | Row | Limit | ss_cold_high | ff_hot_low | ff_cold_high | ss_hot_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|---|
-| ugb | at least 15 MHz | 24.48 | 20.82 | 28.48 | 20.54 | 17.92 |
-| phase_margin | at least 55 deg | 65.72 | 61.17 | 60.02 | 60.71 | 67.33 |
-| buffer_pole | at least 5 | 7.39 | 8.01 | 7.70 | 7.93 | 7.58 |
-| dc_gain | at least 70 dB | 85.28 | 72.29 | 83.16 | 73.56 | 72.13 |
-| quiescent_current | 120 to 180 uA | 144.9 to 145.2 | 146.9 to 147.2 | 145.9 to 146.2 | 144.6 to 144.9 | 148.6 to 148.9 |
+| ugb | at least 15 MHz | 24.32 | 20.84 | 28.38 | 20.65 | 18.07 |
+| phase_margin | at least 55 deg | 65.44 | 61.56 | 59.93 | 61.30 | 67.20 |
+| buffer_pole | at least 5 | 7.30 | 8.03 | 7.64 | 8.06 | 7.41 |
+| dc_gain | at least 70 dB | 83.52 | 72.98 | 82.24 | 76.03 | 73.70 |
+| quiescent_current | 120 to 180 uA | 143.5 to 143.8 | 147.3 to 147.6 | 145.2 to 145.4 | 145.4 to 145.8 | 147.9 to 148.2 |
 
-Every row is met at every crossing. The DC loop gain comes within 2.3 dB of its limit at ff_hot_low
-and ff_hot_wcs (thr = 0.2 V).
+Every row is met at every crossing. The DC loop gain comes within 3.0 dB of its limit at ff_hot_low
+(thr = 0.2 V).
 
 ## Operating point
 
@@ -55,46 +55,44 @@ DAC's units and cascodes. Gate capacitors, switches and logic are not counted.
 
 | Corner | Smallest in clasp_bias | Smallest in the core | `gp` position |
 |---|---|---|---|
-| ss_cold_high | 143 mV, Mrep | 61 mV, Mhold_line | 0.48 to 0.50 |
-| ff_hot_low | 56 mV, Mrep | 30 mV, Mmir_b (Mboost_in_a and Mboost_in_b 31 mV) | 0.68 to 0.72 |
-| ff_cold_high | 109 mV, Mrep | 75 mV, Mhold_line | 0.65 to 0.66 |
-| ss_hot_bcs | 40 mV, Mrep | 19 mV, Mmir_b (Mmir_a and Msink_a 20 mV) | 0.37 to 0.41 |
-| ff_hot_wcs | 60 mV, Mref | -15 mV, Mmc_a and Mmc_b | 0.81 to 0.83 |
+| ss_cold_high | 80 mV, Mrep | 62 mV, Mhold_line, Mmir_a and Mmir_b | 0.52 to 0.53 |
+| ff_hot_low | 60 mV, Mref | 30 mV, Mmc_b (Mboost_in_a and Mboost_in_b 33 mV) | 0.67 to 0.71 |
+| ff_cold_high | 80 mV, Mrep | 60 mV, Mmir_a and Mmir_b | 0.67 to 0.68 |
+| ss_hot_bcs | 74 mV, Mrep | 22 mV, Mhold_line (fold stage 51 mV, Mmir_a and Mmir_b) | 0.26 to 0.31 |
+| ff_hot_wcs | 60 mV, Mref | 23 mV, Mboost_in_a and Mboost_in_b (Mmc_a and Mmc_b 25 mV) | 0.82 to 0.85 |
 
-The two crossings of transistors against passives leave devices short of the 50 mV that the
-architecture's headroom rule asks for, and at ff_hot_wcs the fold-mirror cascodes Mmc_a and Mmc_b
-are 13 to 15 mV into triode. No row misses, but the dc_gain of 72.1 dB there is the lowest of any
-corner. The cause is in clasp_bias: the folding-node level follows the drop across Rcn_fold
-(through ``vcn`` and the cascode replica that sets fold_ref) and the fold mirror's drain voltage
-is the drop across Rcp_mirror, both rppd at 10 uA, and rppd moves +-10 % with its corner while the
-windows that these drops must hit move with the transistors.
+The folding level ``vcn`` and the fold-mirror level ``vcp`` are diodes of the cascodes' own length
+at 20 to 30 times the cascodes' current density, so both follow the transistors and neither holds a
+resistor. The listings at ss_hot_bcs and ff_hot_wcs therefore read as those at ss_hot and ff_hot.
+Every device of the fold stage, the bias and the trim DAC keeps 50 mV at ss_cold_high, ff_cold_high
+and ss_hot_bcs. The replica amplifier's line input Mhold_line keeps 22 mV at ss_hot_bcs with the
+line at 0.2 V, as it does at ss_hot, which is a case of clasp_qfg.
 
-- ss_hot_bcs: the low resistors put the folding nodes close to the sinks' Vdsat and the fold
-  mirror's source-drain voltage 19 to 20 mV above its Vdsat.
-- ff_hot_wcs: the high resistors widen the fold mirror's source-drain voltage, which leaves its
-  cascodes no room, because `gp` sits high in its window at fast and hot. The simple `vcp` sink
-  adds to this, because its drain follows the supply and it runs near 11 uA here.
+At fast and hot the fold mirror and its cascode have 0.448 V of room (thr = 0.2 V) against the
+0.470 V that their saturation voltages and two margins need, so no level serves both. The mirror
+level is set to give the mirror 50 mV at ss and 105 C, and the mirror cascodes take the shortfall:
+25 mV at ff_hot_wcs and ff_hot, 30 to 34 mV at ff_hot_low. The booster inputs keep 23 to 34 mV
+there for reasons of the fold stage alone, and the folding sinks at ff_hot_low keep 49.8 mV,
+because the folding-node window has no width at fast and hot with thr = 0.2 V. The failure note
+"Folding and mirror levels at the corner crossings" gives the three attempts and these figures.
+The case stays listed in signoff/pending as crossing_headroom.
 
-A single resistor value cannot serve both crossings, because each needs the drop moved the other
-way. A folding-node level that follows the transistors instead of rppd was studied for the mend,
-and it does not serve either.
-
-A level from one weak NMOS diode (1 um by 4 um at 10 uA, no resistor) was compared with the
-present resistor level in the design-time bench fold_level (benches/blocks/fold_level.sp), with
-`signoff sim design/crossings.toml fold_level --corner tt,ss_cold,ss_hot,ff_hot,ss_hot_bcs,ff_hot_wcs,ss_cold_high,ff_hot_low,ff_cold_high -j 2`
-on the kit's models alone. Each figure is the source of a cascode replica at 10 uA, in mV.
+The design-time bench fold_level (benches/blocks/fold_level.sp) compares the folding level of the
+first rppd drop, of a weak 1 um by 4 um diode and of the present dense diode, each as the source of
+a cascode replica, with `signoff sim design/crossings.toml fold_level --corner tt,ss_cold,ss_hot,ff_hot,ss_hot_bcs,ff_hot_wcs,ss_cold_high,ff_hot_low,ff_cold_high -j 2`
+on the kit's models alone, in mV. The dense diode is shown under clasp_fold's own folding
+reference (1.2 um by 0.3 um at 1.7 uA), the other two under a 4 um by 0.4 um replica at 10 uA.
 
 | Corner | tt | ss_cold | ss_hot | ff_hot | ss_hot_bcs | ff_hot_wcs | ss_cold_high | ff_hot_low | ff_cold_high |
 |---|---|---|---|---|---|---|---|---|---|
-| rppd and diode (present) | 302 | 319 | 334 | 291 | 279 | 346 | 325 | 284 | 274 |
+| rppd and diode (first) | 302 | 319 | 334 | 291 | 279 | 346 | 325 | 284 | 274 |
 | weak diode | 374 | 310 | 474 | 485 | 474 | 485 | 316 | 475 | 319 |
+| dense diode (present) | 243 | 231 | 294 | 276 | 294 | 276 | 236 | 269 | 210 |
 
-The weak diode is free of the resistor corner, but its overdrive rises with temperature, so the
-level climbs 111 mV from 27 to 105 C. At fast and hot the window between the sinks' Vdsat plus
-50 mV (about 279 mV) and the input pair's Vdsat plus 50 mV below its source (about 296 mV at
-thr = 0.2 V) is only 18 mV wide, so neither source of the level meets the 50 mV rule on both
-sides there. The case stays listed in signoff/pending as crossing_headroom.
-Both crossings stay open.
+The rppd level moves with the resistor corner (279 against 334 mV at ss and 105 C). The weak diode
+is free of it, but its length differs from the cascodes', and its level climbs 111 mV from 27 to
+105 C. The dense diode rises 33 to 51 mV over that range, about as much as the sinks' saturation
+voltage (45 mV), and sits higher at ss than at ff, as the folding-node window does.
 
 ## Trim DAC and mode latch
 
