@@ -1,12 +1,13 @@
-import re
 import sys
 
 import numpy as np
 
 from clasp.measure import MeasureError
-from clasp.ngspice import buffer_devices, circuit, command, held_pins, need, simulate
+from clasp.ngspice import buffer_devices, circuit, command, held_pins, simulate
+from clasp.waves import read
 
-THRESHOLDS = np.round(np.arange(0.2, 0.8001, 0.025), 3)
+STEP = 0.025
+THRESHOLDS = np.round(np.arange(0.2, 0.8 + STEP / 2, STEP), 3)
 REFERENCE = 0.275
 
 
@@ -27,38 +28,32 @@ def input_devices(found):
 
 
 def deck(groups):
-    lines = [circuit("vthr thr_src 0 0.275"), *held_pins(), ".control"]
-    for number, threshold in enumerate(THRESHOLDS):
-        lines += [f"alter vthr dc = {threshold}", "op"]
-        for path, model in groups:
-            device = f"@n.{path}.n{model}"
-            lines.append(f"print {device}[ids] {device}[gm]")
-    lines += [".endc", ".end"]
+    # one dc sweep, each point starting from the last, converges where separate operating points do not
+    saves = " ".join(f"@n.{path}.n{model}[ids] @n.{path}.n{model}[gm]" for path, model in groups)
+    lines = [circuit(f"vthr thr_src 0 {REFERENCE}"), *held_pins(), ".control", f"save {saves}",
+             f"dc vthr {THRESHOLDS[0]} {THRESHOLDS[-1]} {STEP}", "set wr_singlescale", "set wr_vecnames",
+             f"wrdata handover_sweep.txt {saves}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def sweep(folder, pmos, nmos, switch):
-    """Per threshold: pmos pair current, nmos pair current, switch current and summed gm, from one op each."""
+    """Per threshold: pmos pair current, nmos pair current, switch current and the mean gm of a device of each pair, summed."""
     groups = [(path, "sg13_lv_pmos") for path in pmos] + [(path, "sg13_lv_nmos") for path in nmos] + \
              [(path, "sg13_lv_pmos") for path in switch]
     simulate(folder, "handover", deck(groups))
-    printed = (folder / "handover.log").read_text(errors="replace")
-    rows = []
-    # ngspice prints each op's values in order, so read them back in blocks of one op
-    values = re.findall(r"(?m)^\s*@n\.(\S+?)\.n\S+\[(ids|gm)\]\s*=\s*([-+0-9.eE]+)\s*$", printed)
-    per_op = 2 * len(groups)
-    if len(values) != per_op * len(THRESHOLDS):
-        raise MeasureError(f"handover: {len(values)} device values printed, {per_op * len(THRESHOLDS)} expected")
-    for number, threshold in enumerate(THRESHOLDS):
-        block = values[number * per_op:(number + 1) * per_op]
-        current = {path: 0.0 for path in pmos + nmos + switch}
-        gm = dict(current)
-        for path, kind, value in block:
-            (current if kind == "ids" else gm)[path] = abs(float(value)) if kind == "ids" else float(value)
-        rows.append((threshold, sum(current[path] for path in pmos), sum(current[path] for path in nmos),
-                     sum(current[path] for path in switch),
-                     sum(gm[path] for path in pmos) / 2 + sum(gm[path] for path in nmos) / 2))
-    return np.array(rows)
+    data = read(folder / "handover_sweep.txt", 1 + 2 * len(groups))
+    if len(data) != len(THRESHOLDS) or not np.allclose(data[:, 0], THRESHOLDS, atol=1e-6):
+        raise MeasureError(f"handover: the sweep holds {len(data)} points, {len(THRESHOLDS)} expected")
+    current = np.abs(data[:, 1::2])
+    gm = data[:, 2::2]
+    first_nmos, first_switch = len(pmos), len(pmos) + len(nmos)
+    return np.column_stack([
+        data[:, 0],
+        current[:, :first_nmos].sum(axis=1),
+        current[:, first_nmos:first_switch].sum(axis=1),
+        current[:, first_switch:].sum(axis=1),
+        gm[:, :first_nmos].sum(axis=1) / 2 + gm[:, first_nmos:first_switch].sum(axis=1) / 2,
+    ])
 
 
 def figures(rows):
