@@ -1,0 +1,96 @@
+DC supply rejection lost to mismatch
+====================================
+
+With ten mismatch samples at every corner the DC supply rejection of the extracted core fell to
+66.7 dB at ss_hot with thr = 0.35 V (sample 5), against the stretch row's 70 dB and 83.9 dB without
+mismatch. ss_cold at 0.35 V reached 68.3 dB. The schematic gives 71.0 dB and 71.4 dB at the same
+points, from other draws (one per device rather than one per finger).
+
+Cause
+  The psrr_mismatch bench steps the threshold of every device by 1 mV in turn and prints the change
+  of the line's response to the supply at 10 Hz, and that change scaled to the device's own
+  one-sigma mismatch. On the schematic at thr = 0.35 V the devices add up (root sum of squares) as
+  follows, in uV of line per V of supply. The nominal response is 64 uV/V at ss_hot and 43 uV/V at
+  ss_cold, and 316 uV/V is the row's 70 dB.
+
+  ========================================  ======  =======
+  Group                                     ss_hot  ss_cold
+  ========================================  ======  =======
+  boosters with their followers              156      58
+  folding sinks                               47     129
+  fold mirror and its cascodes                27      51
+  replica drain amplifier                     17       8
+  folded cascodes                             11       8
+  bias, trim DAC, input pair, output stage     5       3
+  all devices                                166     151
+  ========================================  ======  =======
+
+  The prediction holds. Ten schematic samples of the same bench at ss_hot give -231 to +283 uV/V
+  with a sigma of 164 uV/V. In five of them the drawn thresholds times the sensitivities, added to
+  the nominal response, come within 12 uV/V of the sample's response, and in the others within
+  110 uV/V, because current-factor and size mismatch are not stepped and the fold level interacts
+  with the other errors. In the two worst samples the booster devices carry +189 of +283 uV/V
+  (sample 9) and -254 of -231 uV/V (sample 5).
+
+  Two supply paths are behind these terms.
+
+  - The folding nodes follow the supply at 113 mV/V at ss_hot. fold_ref moves 61 mV/V, half from
+    ``vcn`` and half from the replica device whose drain is on vdd. The boosters add 51 mV/V,
+    because the drain of each reference-side input device is on the shared diode, which follows
+    vdd (the booster-rejection note). Any threshold error in a booster or a follower offsets one
+    folding node against the other. At ss_hot the sinks sit only 69 mV above saturation, where
+    their gds changes fast with drain voltage, so the offset sets a differential current that
+    moves with the common swing, 45 to 50 uV/V for each mV.
+  - The tail has no cascode, and its drain-source voltage takes every change of the supply. The
+    input pair's gm therefore rises 7.1 %/V at ss_hot and 10.8 %/V at ss_cold, while the sinks'
+    and the mirror's currents rise about 4 %/V. The offset that a sink or mirror mismatch makes,
+    its current error over gm1, then moves with the supply.
+
+Fix
+  Both fixes are in clasp_fold, and neither is drawn in the layout, so the figures below come from
+  the schematic (``--schematic``).
+
+  ========================================  ===============  ===============
+  Device                                    before           after
+  ========================================  ===============  ===============
+  XMboost_in_a/b, XMboost_ref_a/b           8 um by 2 um     8 um by 4 um
+  XMboost_load_a/b, XMboost_diode (m=2)     2 um by 1 um     8 um by 2 um
+  XMboost_tail_a/b                          2.4 um by 3 um   3.6 um by 6 um
+  XMtail (m=9)                              4 um by 2 um     8 um by 4 um
+  ========================================  ===============  ===============
+
+  The booster devices gain area without losing booster headroom. The wider loads lift the shared
+  diode's node, which gives the reference-side input devices 122 mV over saturation at ss_hot
+  (55 mV before). The longer tail halves its gds and the supply slope of gm1 (4.9 %/V at ss_hot,
+  7.3 %/V at ss_cold) at the same current. The psrr_mismatch bench then predicts 117 uV/V at
+  ss_hot with the booster change alone and 95 uV/V with both, and 75 uV/V at ss_cold (151 before).
+
+  The worst of ten schematic samples, ``signoff sim signoff/clasp.toml psrr --corner
+  tt,ss_cold,ss_hot,ff_hot --samples 10 --schematic``:
+
+  ============  ======  ========  ===========
+  Corner, thr   before  boosters  boosters
+                                  and tail
+  ============  ======  ========  ===========
+  tt, 0.2       82.9    83.2      85.1
+  tt, 0.35      76.7    77.6      81.3
+  ss_cold, 0.2  81.8    82.0      88.0
+  ss_cold, 0.35 71.4    71.6      77.0
+  ss_hot, 0.2   74.9    79.5      81.3
+  ss_hot, 0.35  71.0    72.6      75.3
+  ff_hot, 0.2   77.2    79.3      78.7
+  ff_hot, 0.35  72.5    75.6      77.0
+  ============  ======  ========  ===========
+
+  Costs, schematic: the buffer-pole ratio falls from 7.49 to 7.27 at ss_cold, the phase margin by
+  up to 0.4 deg, the unity-gain frequency moves by under 1.5 %, and settling at ss_hot grows from 84
+  and 96 ns to 110 and 125 ns (rise and fall, limit 200 ns). Kick recovery moves by under 1 ns.
+
+  These did not work. A longer or wider booster pair (16 um by 4 um, 16 um by 2 um) leaves the
+  output-side input device in triode at ff_hot (-11 and -23 mV). Wider followers (32 um by 0.5 um)
+  lower the followers' level, and the folding nodes then follow the supply at 254 mV/V, with
+  booster terms of up to 184 uV/V for one device. Longer followers (16 um by 1 um, 32 um by 1 um)
+  take 10 to 80 mV from the booster pair's headroom, down to -47 mV at ff_hot, for a small gain.
+  Holding fold_ref with an ideal source, as a diagnostic only and with the new booster sizes,
+  halves the folding nodes' swing and cuts the booster terms to 38 uV/V at ss_hot, but the sinks'
+  term rises to 92 uV/V, because the two supply paths above partly cancel in the sinks.
