@@ -17,6 +17,8 @@ rload1 line1 0 10k
 
 * buffer pole: the blocks of clasp_buffer wired as there, with gp held at ac ground so that
 * v(fold_a)/v(line) = s*Cc/(gms + s*(Cc + Cfold)); the dc loop closes through a large rc
+* Keep rclose near 1 MOhm. The switch junctions leak about 1 nA onto sense2 at 105 C, which across
+* 1 GOhm drove sense2 to 0.89 V and railed the instance.
 ibias2 vdd ibias2 10u
 rbias2 ibias2 0 10meg
 vthr2 thr2_src 0 {vthr}
@@ -26,7 +28,7 @@ xcore2 vdd 0 inp2 inn2 line2 fold_a2 fold_b2 gp2 vbn2 vcn2 vbp2 vcp2 irep2 vsw2 
 xtrim2 vdd 0 itrim2 fold_a2 fold_b2 low low low low low low low clasp_trim
 xmode2 vdd 0 thr2 sense2 line2 low low inp2 inn2 cmp2 clasp_mode
 cgp2 gp2 0 1
-rclose line2 sense2 1g
+rclose line2 sense2 1meg
 cground sense2 0 1
 vdrive drive 0 dc 0 ac 1
 cdrive drive line2 1

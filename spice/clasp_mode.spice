@@ -1,16 +1,20 @@
 .subckt clasp_mode vdd vss thr sense line trim strobe inp inn cmp
 
 * trim complement
-XMtrim_p trim_n trim vdd vdd sg13_lv_pmos w=1u l=0.13u   $ drives four switch gates in well under 100 ps
-XMtrim_n trim_n trim vss vss sg13_lv_nmos w=0.5u l=0.13u   $ matched to the pmos strength
+XMtrim_p trim_n trim vdd vdd sg13_lv_pmos w=4u l=0.13u   $ drives two 80 um switch gates in about 100 ps
+XMtrim_n trim_n trim vss vss sg13_lv_nmos w=2u l=0.13u   $ matched to the pmos strength
 
 * input switches
-XMdummy_n inp vdd thr vss sg13_lv_nmos w=2u l=0.13u   $ same as the inn switches
-XMdummy_p inp vss thr vdd sg13_lv_pmos w=2u l=0.13u   $ same as the inn switches
-XMsense_n inn trim_n sense vss sg13_lv_nmos w=2u l=0.13u   $ about 2 kohm at 0.35 V and ss_cold, pole near 2 GHz on 40 fF
-XMsense_p inn trim sense vdd sg13_lv_pmos w=2u l=0.13u   $ equal width cancels the nmos gate feedthrough
-XMthr_n inn trim thr vss sg13_lv_nmos w=2u l=0.13u   $ about 2 kohm at 0.35 V and ss_cold, pole near 2 GHz on 40 fF
-XMthr_p inn trim_n thr vdd sg13_lv_pmos w=2u l=0.13u   $ equal width cancels the nmos gate feedthrough
+* At ss_cold both devices of a gate are near threshold with the line at 0.55 to 0.6 V. There the
+* sense gate peaks near 0.94 kohm, which puts its pole with 120 fF of input gates near 500 MHz,
+* 20 times the unity-gain frequency. The thr gate and the dummy keep the same size, so inp and inn
+* carry the same switch capacitance and charge.
+XMdummy_n inp vdd thr vss sg13_lv_nmos w=80u l=0.13u ng=20   $ same as the inn switches
+XMdummy_p inp vss thr vdd sg13_lv_pmos w=80u l=0.13u ng=20   $ same as the inn switches
+XMsense_n inn trim_n sense vss sg13_lv_nmos w=80u l=0.13u ng=20   $ width for the pole at 0.55 to 0.6 V
+XMsense_p inn trim sense vdd sg13_lv_pmos w=80u l=0.13u ng=20   $ equal width cancels the nmos gate feedthrough
+XMthr_n inn trim thr vss sg13_lv_nmos w=80u l=0.13u ng=20   $ as the sense gate
+XMthr_p inn trim_n thr vdd sg13_lv_pmos w=80u l=0.13u ng=20   $ equal width cancels the nmos gate feedthrough
 
 * strobe buffer
 XMstrobe_p strobe_n strobe vdd vdd sg13_lv_pmos w=1u l=0.13u   $ drives the tail gate
