@@ -82,9 +82,10 @@ Fix
   ff_hot, 0.35  72.5    75.6      77.0
   ============  ======  ========  ===========
 
-  Costs, schematic: the buffer-pole ratio falls from 7.49 to 7.27 at ss_cold, the phase margin by
-  up to 0.4 deg, the unity-gain frequency moves by under 1.5 %, and settling at ss_hot grows from 84
-  and 96 ns to 110 and 125 ns (rise and fall, limit 200 ns). Kick recovery moves by under 1 ns.
+  Costs, schematic with both fixes: the buffer-pole ratio falls from 7.52 to 7.30 at ss_cold, the
+  phase margin by up to 0.4 deg, the unity-gain frequency moves by under 1.5 %, and settling at
+  ss_hot grows from 84 and 96 ns to 111 and 125 ns (rise and fall, limit 200 ns). Kick recovery
+  moves by under 1 ns.
 
   These did not work. A longer or wider booster pair (16 um by 4 um, 16 um by 2 um) leaves the
   output-side input device in triode at ff_hot (-11 and -23 mV). Wider followers (32 um by 0.5 um)
