@@ -43,7 +43,7 @@ Cause
     moves with the common swing, 45 to 50 uV/V for each mV.
   - The tail has no cascode, and its drain-source voltage takes every change of the supply. The
     input pair's gm therefore rises 7.1 %/V at ss_hot and 10.8 %/V at ss_cold, while the sinks'
-    and the mirror's currents rise about 4 %/V. The offset that a sink or mirror mismatch makes,
+    and the mirror's gm rise about 4 %/V. The offset that a sink or mirror mismatch makes,
     its current error over gm1, then moves with the supply.
 
 Fix
@@ -66,7 +66,7 @@ Fix
   ss_hot with the booster change alone and 95 uV/V with both, and 75 uV/V at ss_cold (151 before).
 
   The worst of ten schematic samples, ``signoff sim signoff/clasp.toml psrr --corner
-  tt,ss_cold,ss_hot,ff_hot --samples 10 --schematic``:
+  tt,ss_cold,ss_hot,ff_hot --samples 10 --schematic``, with the 2 um mode switches:
 
   ============  ======  ========  ===========
   Corner, thr   before  boosters  boosters
@@ -81,6 +81,9 @@ Fix
   ff_hot, 0.2   77.2    79.3      78.7
   ff_hot, 0.35  72.5    75.6      77.0
   ============  ======  ========  ===========
+
+  With the 80 um mode switches (the sense-switch note) and both fixes, ss_hot gives 80.8 and
+  75.0 dB. The extracted core keeps the old layout and gives 66.6 dB at ss_hot and 0.35 V.
 
   Costs, schematic with both fixes: the buffer-pole ratio falls from 7.52 to 7.30 at ss_cold, the
   phase margin by up to 0.4 deg, the unity-gain frequency moves by under 1.5 %, and settling at
