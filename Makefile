@@ -64,18 +64,21 @@ OPLIST_THRESHOLDS := 0.2,0.35,0.4,0.45,0.5,0.6,0.7,0.8
 
 # crossings of the supply, temperature and passive ranges beyond the macro's four corners
 CROSSING_CORNERS := ss_cold_high ff_hot_low ff_cold_high ss_hot_bcs ff_hot_wcs
-CROSSING_BENCHES := loop quiescent oplist dac mode
+CROSSING_BENCHES := loop quiescent oplist dac mode handover
+CROSSING_THRESHOLDS := 0.2,0.5,0.8
+AT_loop := --at vthr=$(CROSSING_THRESHOLDS)
+AT_quiescent := --at vthr=$(CROSSING_THRESHOLDS)
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),crossing-$(bench)-$(corner)))
 
 crossings: $(CROSSING_RUNS)
 	cat $(foreach run,$(CROSSING_RUNS),build/crossings/$(run:crossing-%=%)/spec/table.md)
 
 crossing-oplist-%: layout
-	$(SIGNOFF) sim design/crossings.toml oplist --corner $* --schematic --at vthr=0.2,0.35 -j 1 --out build/crossings/oplist-$*
+	$(SIGNOFF) sim design/crossings.toml oplist --corner $* --schematic --at vthr=$(CROSSING_THRESHOLDS) -j 1 --out build/crossings/oplist-$*
 	cat build/crossings/oplist-$*/spec/oplist/*/command.log
 
 crossing-%: layout
-	$(SIGNOFF) sim design/crossings.toml $(firstword $(subst -, ,$*)) --corner $(patsubst $(firstword $(subst -, ,$*))-%,%,$*) --schematic -j 1 --out build/crossings/$*
+	$(SIGNOFF) sim design/crossings.toml $(firstword $(subst -, ,$*)) --corner $(patsubst $(firstword $(subst -, ,$*))-%,%,$*) --schematic $(AT_$(firstword $(subst -, ,$*))) -j 1 --out build/crossings/$*
 
 # long records on the model, committed in doc/records
 RECORD_CORNERS := tt ss_cold ss_hot ff_hot

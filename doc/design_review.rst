@@ -172,3 +172,68 @@ it.
        sigma is 9.8 mV against the 15 mV of the plan (Clasp-buffer architecture, Operating point).
        The untrimmed offset of the buffer is -0.29 mV mean and 2.01 mV sigma over the 30 samples
        of the trim bench. The DAC bench reads a 44 nA unit with the bias's itrim.
+   * - D1
+     - On a fresh clone ``make macro`` stops at once, because the macro bench simulates the drawn
+       core and the target did not draw it.
+     - high
+     - Every target that simulates the buffer builds what it reads (layout, logic, model), and
+       .ci/run runs ``make macro`` on its clean clone before ``make check``.
+     - .ci/run on a fresh clone, which fails when ``make macro`` fails. Met in the final CI run.
+   * - D2
+     - With ten mismatch samples the DC supply rejection of the extracted core falls to 66.7 dB
+       at ss_hot and 0.35 V, against the stretch row's 70 dB.
+     - medium
+     - The psrr_mismatch bench ranks the devices by their share. The boosters and their
+       followers lead at ss_hot, the folding sinks at ss_cold, through the folding nodes' common
+       swing with the supply and the uncascoded tail. Larger booster devices and a longer tail
+       reach 75 dB on the first revision's schematic, but are not drawn in the second revision
+       (the psrr-mismatch failure note).
+     - Stretch row psrr_dc over ten samples at every corner, printed: see the README's Results.
+   * - D3
+     - At the crossings ss_hot_bcs and ff_hot_wcs the fold mirror keeps 19 mV and its cascodes
+       are 13 to 15 mV into triode, because the folding level and the mirror drop are rppd drops.
+     - medium
+     - ``vcn`` and ``vcp`` come from dense diodes of the cascodes' own lengths, with no resistor,
+       so both levels follow the transistors (the crossing-levels failure note, three attempts).
+     - Crossing record (doc/crossings.md). ss_hot_bcs is closed. At ff and 105 C the mirror and
+       its cascode have 0.448 V for the 0.470 V they need with both margins, so the cascodes keep
+       25 to 34 mV there. Listed as crossing_headroom in signoff/pending.
+   * - W1
+     - At ss_cold the first revision's PMOS tail keeps its 50 mV only up to 0.41 V, so a
+       hand-over above that starves the tail.
+     - high
+     - A 72 um PMOS pair at 7 uA a device (gm/ID near 26 at tt) on a 14 uA tail, a switch of
+       twice one pair device, and ``vsw`` at three eighths of vdd, so the hand-over sits near
+       0.41 V at 1.08 V and near 0.49 V at 1.32 V.
+     - ``make oplist`` (schematic): the tail keeps 109 mV at ss_cold and 156 mV at ss_hot up to
+       0.8 V. Row handover_midpoint (0.40 to 0.50 V): 0.409 to 0.493 V on the extracted core.
+   * - W2
+     - DAC references that follow the pairs' share settle in microseconds, so a trimmed sample
+       would still carry half its outgoing correction 200 ns after a wide step.
+     - high
+     - Constant DAC references and steering pairs at each DAC's output, with a second DAC for the
+       NMOS pair.
+     - Not built yet: the second trim is the next part of the second revision, listed in
+       signoff/pending. This revision keeps one DAC and one code found at 0.275 V.
+   * - W3
+     - The first revision's pair at gm/ID 17 to 19 is in moderate inversion, so gm bulges 16 to
+       18 % through the hand-over.
+     - medium
+     - Both pairs in weak inversion (PMOS near 26, NMOS near 27 at tt). The NMOS tail is 11 of 12
+       diode units, because in weak inversion it runs rich at its higher drain voltage (the
+       nmos-tail-ratio failure note).
+     - Rows handover_gm_low and handover_gm_high (within 10 % of the value at 0.275 V, every
+       corner), and the hand-over record (doc/records/handover.md).
+   * - W4
+     - Above the hand-over the fold mirror would carry 78 uA, and its margin falls to 5 to 20 mV
+       at ff_hot.
+     - medium
+     - Each folding node gets back a copy of the full switch current, so the mirror carries 52
+       to 60 uA at every threshold and corner.
+     - ``make oplist`` at thr = 0.4 to 0.8 V (doc/operating_point.rst). The mirror keeps 51 to
+       58 mV at ff_hot, where its cascode keeps 46 to 69 mV (crossing_headroom).
+   * - W5
+     - The supply current at 0.8 V is about 0.49 mA against the plan's 0.45 mA.
+     - low
+     - 0.50 mA budgeted.
+     - Row supply_current_wide (at most 0.7 mA at tt and 0.8 V).

@@ -2,7 +2,7 @@ Operating-point listing
 =======================
 
 ``make oplist`` runs the design-time bench oplist (clasp/oplist.py) on the schematic of
-clasp_buffer at tt with thr = 0.275 V, and at ss_cold and ff_hot with thr = 0.2 V and 0.35 V. It
+clasp_buffer at tt with thr = 0.275 V, and at ss_cold, ss_hot and ff_hot with thr from 0.2 to 0.8 V. It
 prints Vds - Vdsat of every transistor (Vdsat as the kit's PSP model gives it), the position of
 ``gp`` in its window, and the gms of the fold_a cascode. The window runs from fold_a plus the
 cascode's Vdsat to vdd less the Vdsat of the mirror and of its cascode. Gate capacitors (drain and
@@ -65,6 +65,223 @@ replica under ``vcn``, so fold_a and fold_b sit at 0.25 V at tt and the sinks ke
 the fold_a cascode runs at gm/ID 21 with gms = 1.25 mS, and the loop bench reads the buffer pole
 at 178 MHz. Above the boosters' bandwidth the source admittance is gms alone, so Cc + Cfold is
 about gms/(2 pi 178 MHz) = 1.12 pF, which puts Cfold near 0.12 pF on the schematic.
+
+Input stage through the hand-over
+---------------------------------
+
+``make oplist`` also lists ss_cold, ss_hot and ff_hot at thr = 0.2, 0.35, 0.4, 0.45, 0.5, 0.6, 0.7
+and 0.8 V. The table gives the margin (Vds - Vdsat) and the current of the devices that the
+hand-over moves, from those runs on the schematic at commit 7fe9934.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, thr (V)
+     - tail
+     - switch
+     - nmos tail
+     - fold mirror
+     - mirror cascode
+     - folded cascode a
+     - folded cascode b
+     - output pmos
+     - gp (V)
+   * - ss_cold, 0.4
+     - 133 mV, 13.5 uA
+     - 416 mV, 6.2 uA
+     - -1 mV, 4.9 uA
+     - 55 mV, 54.2 uA
+     - 296 mV, 51.8 uA
+     - 121 mV, 51.8 uA
+     - 163 mV, 51.8 uA
+     - 505 mV, 191.3 uA
+     - 0.460
+   * - ss_cold, 0.45
+     - 115 mV, 13.5 uA
+     - 407 mV, 11.1 uA
+     - 20 mV, 9.1 uA
+     - 56 mV, 54.4 uA
+     - 298 mV, 49.8 uA
+     - 119 mV, 49.8 uA
+     - 163 mV, 49.9 uA
+     - 453 mV, 195.4 uA
+     - 0.456
+   * - ss_cold, 0.5
+     - 110 mV, 13.5 uA
+     - 404 mV, 13.0 uA
+     - 57 mV, 10.9 uA
+     - 56 mV, 54.6 uA
+     - 301 mV, 49.1 uA
+     - 116 mV, 49.1 uA
+     - 163 mV, 49.2 uA
+     - 402 mV, 199.3 uA
+     - 0.453
+   * - ss_cold, 0.6
+     - 109 mV, 13.5 uA
+     - 403 mV, 13.5 uA
+     - 141 mV, 11.9 uA
+     - 56 mV, 54.9 uA
+     - 307 mV, 49.0 uA
+     - 109 mV, 49.0 uA
+     - 163 mV, 49.0 uA
+     - 298 mV, 206.8 uA
+     - 0.447
+   * - ss_cold, 0.7
+     - 109 mV, 13.5 uA
+     - 403 mV, 13.5 uA
+     - 228 mV, 12.5 uA
+     - 56 mV, 55.2 uA
+     - 313 mV, 49.0 uA
+     - 102 mV, 49.0 uA
+     - 162 mV, 49.0 uA
+     - 195 mV, 213.8 uA
+     - 0.440
+   * - ss_cold, 0.8
+     - 109 mV, 13.5 uA
+     - 403 mV, 13.5 uA
+     - 314 mV, 13.0 uA
+     - 55 mV, 55.5 uA
+     - 321 mV, 49.0 uA
+     - 95 mV, 49.0 uA
+     - 162 mV, 49.0 uA
+     - 90 mV, 219.9 uA
+     - 0.433
+   * - ss_hot, 0.4
+     - 189 mV, 13.8 uA
+     - 348 mV, 6.5 uA
+     - 51 mV, 5.9 uA
+     - 51 mV, 58.0 uA
+     - 155 mV, 55.0 uA
+     - 62 mV, 55.0 uA
+     - 89 mV, 55.0 uA
+     - 454 mV, 192.3 uA
+     - 0.504
+   * - ss_hot, 0.45
+     - 170 mV, 13.8 uA
+     - 339 mV, 10.2 uA
+     - 69 mV, 9.3 uA
+     - 52 mV, 58.2 uA
+     - 157 mV, 53.5 uA
+     - 59 mV, 53.5 uA
+     - 89 mV, 53.5 uA
+     - 402 mV, 196.6 uA
+     - 0.500
+   * - ss_hot, 0.5
+     - 161 mV, 13.8 uA
+     - 334 mV, 12.4 uA
+     - 100 mV, 11.4 uA
+     - 53 mV, 58.4 uA
+     - 160 mV, 52.7 uA
+     - 55 mV, 52.7 uA
+     - 89 mV, 52.7 uA
+     - 351 mV, 200.8 uA
+     - 0.496
+   * - ss_hot, 0.6
+     - 156 mV, 13.8 uA
+     - 331 mV, 13.6 uA
+     - 179 mV, 13.0 uA
+     - 53 mV, 58.7 uA
+     - 168 mV, 52.2 uA
+     - 48 mV, 52.2 uA
+     - 88 mV, 52.3 uA
+     - 247 mV, 209.0 uA
+     - 0.489
+   * - ss_hot, 0.7
+     - 156 mV, 13.8 uA
+     - 331 mV, 13.8 uA
+     - 262 mV, 13.5 uA
+     - 53 mV, 59.0 uA
+     - 176 mV, 52.2 uA
+     - 39 mV, 52.2 uA
+     - 88 mV, 52.2 uA
+     - 143 mV, 216.7 uA
+     - 0.481
+   * - ss_hot, 0.8
+     - 156 mV, 13.8 uA
+     - 331 mV, 13.8 uA
+     - 346 mV, 13.9 uA
+     - 53 mV, 59.2 uA
+     - 185 mV, 52.2 uA
+     - 30 mV, 52.2 uA
+     - 87 mV, 52.2 uA
+     - 37 mV, 223.6 uA
+     - 0.471
+   * - ff_hot, 0.4
+     - 505 mV, 14.2 uA
+     - 414 mV, 1.5 uA
+     - 198 mV, 1.8 uA
+     - 51 mV, 60.1 uA
+     - 46 mV, 59.2 uA
+     - 408 mV, 59.2 uA
+     - 426 mV, 59.2 uA
+     - 695 mV, 199.1 uA
+     - 0.850
+   * - ff_hot, 0.45
+     - 465 mV, 14.2 uA
+     - 413 mV, 3.8 uA
+     - 206 mV, 4.1 uA
+     - 53 mV, 59.8 uA
+     - 49 mV, 57.7 uA
+     - 405 mV, 57.7 uA
+     - 427 mV, 57.7 uA
+     - 644 mV, 203.6 uA
+     - 0.847
+   * - ff_hot, 0.5
+     - 435 mV, 14.2 uA
+     - 405 mV, 7.5 uA
+     - 219 mV, 7.8 uA
+     - 55 mV, 59.5 uA
+     - 51 mV, 55.6 uA
+     - 402 mV, 55.6 uA
+     - 428 mV, 55.6 uA
+     - 592 mV, 208.0 uA
+     - 0.844
+   * - ff_hot, 0.6
+     - 410 mV, 14.2 uA
+     - 394 mV, 13.0 uA
+     - 274 mV, 13.3 uA
+     - 57 mV, 59.6 uA
+     - 56 mV, 53.0 uA
+     - 395 mV, 53.0 uA
+     - 428 mV, 53.0 uA
+     - 489 mV, 216.8 uA
+     - 0.837
+   * - ff_hot, 0.7
+     - 406 mV, 14.2 uA
+     - 392 mV, 14.0 uA
+     - 355 mV, 14.7 uA
+     - 58 mV, 59.8 uA
+     - 62 mV, 52.5 uA
+     - 388 mV, 52.5 uA
+     - 428 mV, 52.5 uA
+     - 386 mV, 225.3 uA
+     - 0.830
+   * - ff_hot, 0.8
+     - 406 mV, 14.2 uA
+     - 392 mV, 14.1 uA
+     - 440 mV, 15.2 uA
+     - 58 mV, 60.0 uA
+     - 69 mV, 52.4 uA
+     - 381 mV, 52.4 uA
+     - 427 mV, 52.5 uA
+     - 282 mV, 233.6 uA
+     - 0.823
+
+
+The PMOS tail keeps 109 mV or more at ss_cold and 156 mV at ss_hot up to 0.8 V, where the switch
+holds the tail node at ``vsw`` plus its own source-gate voltage. The fold mirror carries 52 to 60
+uA at every threshold, because each folding node gets back a copy of the switch current. Three
+groups fall short of 50 mV inside the range, while every row holds:
+
+- the NMOS tail at ss_cold from 0.4 to 0.45 V (-1 to 20 mV), where the NMOS pair takes over with
+  its source near 0.1 V, and the gm of the pair stays within 10 % because the NMOS pair is sized a
+  little richer in gm (the nmos-tail-ratio failure note)
+- the folded cascode on the ``gp`` side at ss_hot from 0.6 to 0.8 V (48 to 30 mV), and the output
+  PMOS at ss_hot and 0.8 V (37 mV), because the output PMOS then sources 224 uA with 0.28 V across
+  it and pulls ``gp`` down to 0.47 V, while the folding nodes sit near 0.3 V at 105 C
+- the fold-mirror cascode at ff_hot (46 to 69 mV), as at the lower thresholds (crossing_headroom)
+
+These stand in signoff/pending as the listed case handover_headroom.
 
 Bias network
 ------------

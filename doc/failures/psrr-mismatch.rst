@@ -46,9 +46,9 @@ Cause
     and the mirror's gm rise about 4 %/V. The offset that a sink or mirror mismatch makes,
     its current error over gm1, then moves with the supply.
 
-Fix
-  Both fixes are in clasp_fold, and neither is drawn in the layout, so the figures below come from
-  the schematic (``--schematic``).
+Candidate fix
+  Both changes are in clasp_fold and were tried on the first revision's schematic
+  (``--schematic``), so the figures below come from there.
 
   ========================================  ===============  ===============
   Device                                    before           after
@@ -98,3 +98,9 @@ Fix
   Holding fold_ref with an ideal source, as a diagnostic only and with the new booster sizes,
   halves the folding nodes' swing and cuts the booster terms to 38 uV/V at ss_hot, but the sinks'
   term rises to 92 uV/V, because the two supply paths above partly cancel in the sinks.
+
+Status
+  Neither change is in the second revision. The booster and tail groups of the drawn core would
+  have to be redrawn for them, and the second revision's tail is already a different device (seven
+  units for 14 uA). The row stays a stretch row that gates nothing, and its figures over the ten
+  samples are printed by every sign-off run.

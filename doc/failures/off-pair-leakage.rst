@@ -1,0 +1,21 @@
+NMOS pair not off at 0.2 V and 105 C
+====================================
+
+At thr = 0.2 V the NMOS pair should carry under 1 % of the tail current, so that the pair
+that is meant to be off takes no part in a trim search there. The hand-over bench gives 1.06 %
+at ss_hot and 2.26 % at ff_hot (0.32 uA of 14 uA) on the extracted core.
+
+Cause
+  The switch carries 0.02 uA there, but the NMOS tail (44 um of width) leaks about 0.3 uA at zero
+  gate voltage at 105 C with fast transistors, and the NMOS pair, whose gates sit 20 mV below its
+  sources, passes that current. The tail node rises until the pair pinches it off.
+
+Attempts
+  1. A 0.2 to 0.4 uA sink from ``vbn`` on the switch node, to hold the diode and the tail at zero
+     gate voltage until the switch carries more. ss_hot fell to 0.58 % with 0.4 uA, but ff_hot
+     stayed at 2.27 %, because the leakage is that of the tail at zero gate voltage. It also cost
+     0.5 % of gm at ss_cold near 0.5 V and was removed.
+
+Status
+  Open, listed in signoff/pending as row handover_ends. The error it makes is small: 2.3 % of the
+  NMOS pair's offset, about 0.05 mV, enters a search at 0.2 V.

@@ -1,12 +1,19 @@
 # clasp-buffer
 
-Clasp-buffer is a hard-macro reference buffer on IHP SG13G2 that holds the 0.2 to 0.35 V threshold
+Clasp-buffer is a hard-macro reference buffer on IHP SG13G2 that holds the 0.2 to 0.8 V threshold
 line of a processor's droop detectors. It drives 10 pF parallel with 10 kOhm from the shared 1.08 to
 1.32 V core supply at -20 to 105 C, recovers from the comparators' charge kicks in both directions,
 and has its offset trimmed in production by a 6-bit current DAC and a successive-approximation
 search in SystemVerilog.
 
-The amplifier is a PMOS-input folded cascode whose output `gp` drives the output PMOS directly. The
+The amplifier is a folded cascode with a complementary input stage, whose output `gp` drives the
+output PMOS directly. A PMOS pair carries the tail current at low thresholds. A current switch
+beside it, its gate at `vsw` (three eighths of the supply, from clasp_bias), takes that current as
+`thr` rises through about 0.4 to 0.5 V and hands it through an NMOS mirror to an NMOS pair, whose
+drains fold into the sources of the fold mirror's cascodes. Both pairs run in weak inversion, where
+gm follows the current, so the sum of their transconductances stays within 10 % of its value at
+0.275 V across the range. A copy of the switch current is fed back into each folding node, so the
+fold mirror carries the same current on both sides of the hand-over. The
 output NMOS gate `gn` is a quasi-floating gate, coupled to `gp` by Cq and held by Rq at the gate of
 a replica, whose drain an amplifier holds at the line, so both output devices move together on a
 fast edge and the replica sets the quiescent current at every threshold. The compensation
@@ -198,7 +205,7 @@ ihp-sg13g2 under $PDK_ROOT.
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V core supply and ground |
 | ibias | in | 10 uA bias current into the macro; the pin sits at 0.48 V (ff_hot) to 0.78 V (ss_cold) |
-| thr | in | threshold, 0.2 to 0.35 V, a gate input with no DC current |
+| thr | in | threshold, 0.2 to 0.8 V, a gate input with no DC current |
 | sense | in | feedback sense, tied to the line at the load |
 | line | out | threshold line, 10 pF parallel with 10 kOhm |
 | trim, strobe | in | trim mode (opens the loop and adds the half step) and latch clock, from clasp_sar |
