@@ -152,17 +152,23 @@ clock and times the routed design at the slow and fast corners with a 5 % derate
 ![clasp_core layout](doc/plots/clasp_core_layout.png)
 
 The core is drawn by layout/clasp_core.py, a KLayout script that places the kit's PCells and draws
-its own wires. It measures 121.5 um by 58.7 um (7127 um2 in signoff's LVS figure) and carries 532
-fF of extracted wiring, 41 fF of it on `fold_a` and 44 fF on `gp`.
+its own wires. The input stage sits in a band above the fold mirror and the crossing rails, and the
+rest keeps the first revision's placement. The area and wiring capacitance of the drawn core are
+given with the sign-off run under Results.
 
 | Group | Arrangement |
 |---|---|
-| input pair | 2 by 2 common centroid (dABd over dBAd) in its own n-well tied to the tail, dummies on the tail |
+| PMOS input pair | 2 by 2 common centroid (dABd over dBAd) of nine-finger units in its own n-well tied to the tail, dummies on the tail |
+| current switch | two 18-finger rows beside the PMOS pair in the same well, with a well tie between them |
+| NMOS input pair | 2 by 2 common centroid (dABd over dBAd) of four-finger units above the fold mirror, dummies on its tail |
+| NMOS tail mirror | switch diode (12 units), NMOS tail (11) and copy sink (5) interdigitated in three rows of 4 um by 4 um fingers, dummies on vss |
+| switch-current copies | dabDbad, the copy diode between the fold_a and fold_b copies, in a well on vdd |
 | folding sinks | interdigitated dABABABAd over dBABABABd, dummies on vss |
 | fold mirror | interdigitated in two rows of eight two-finger units, dummies on vdd |
 | folded and mirror cascodes | one PCell each, the cascode sources on the inner strips to keep the folding nodes small |
 | boosters | each pair ABBA beside its tail, three followers in wells tied to their sources |
-| output stage | 15-finger output NMOS with the replica finger beside it and a dummy at each end, output PMOS |
+| output stage | 15-finger output NMOS with the replica finger beside it and a dummy at each end, output PMOS, the replica's PMOS diode and source |
+| replica drain amplifier | PMOS pair and NMOS pair with their mirrors beside the output stage, the Miller capacitor (cap_cmim) over Rq |
 | Cc, Cq | cap_cmim, bottom plates on the line and on `gp`, Cc beside the fold_a cascode |
 | Rq | rhigh, ten straight 17 um segments in series |
 
