@@ -99,10 +99,12 @@ datasheet:
 # the hand-over sweep: pair currents, gm, unity-gain frequency and phase margin against thr
 HANDOVER_THRESHOLDS := 0.2,0.25,0.3,0.35,0.4,0.45,0.5,0.55,0.6,0.65,0.7,0.75,0.8
 
+# A missed row still leaves its sweep, so the two runs go on past one, and the record stops on
+# any corner or threshold whose sweep is missing.
 record-handover: rtl model layout
-	rm -rf build/records/handover
-	$(SIGNOFF) sim $(CONFIG) handover --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/records/handover
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt,ss_cold,ss_hot,ff_hot --at vthr=$(HANDOVER_THRESHOLDS) --out build/records/handover_loop
+	rm -rf build/records/handover build/records/handover_loop
+	-$(SIGNOFF) sim $(CONFIG) handover --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/records/handover
+	-$(SIGNOFF) sim $(CONFIG) loop --corner tt,ss_cold,ss_hot,ff_hot --at vthr=$(HANDOVER_THRESHOLDS) --out build/records/handover_loop
 	mkdir -p build/records/handover/spec/loop
 	cp -r build/records/handover_loop/spec/loop/. build/records/handover/spec/loop/
 	$(PYTHON) -m clasp.handover_record build/records/handover doc/records doc/plots --command "make record-handover"

@@ -93,6 +93,9 @@ def static_deck(vdd):
     lines += apply(0) + ["let source_current = i(vforce) + v(line_forced) / 10k", "print source_current"]
     lines += [f"alter vforce dc={THRESHOLD + FORCE}", "op",
               "let sink_current = -i(vforce) - v(line_forced) / 10k", "print sink_current"]
+    # The forced copy shares the code pins. Left sinking at full current, it made the next
+    # operating point fail at ss_cold, so it goes back to the threshold for the trim table.
+    lines += [f"alter vforce dc={THRESHOLD}", "op"]
     for code in TABLE_CODES:
         lines += apply(code) + [f"let error_{code_name(code)} = v(line) - v(thr)", f"print error_{code_name(code)}"]
     lines += apply(-32, 1) + ["let line_high = v(line)", "print line_high"]

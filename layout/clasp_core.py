@@ -476,9 +476,9 @@ rect("nwell", 16.8, band + 12.8, copies.x1 + 0.6, band + 20.4)
 
 tail_x0 = pair_well_right + 2.0
 ntail_rail = tap("ptap1", tail_x0, band - 2.2, 64.0)
-ntail_1 = Group("nmos", tail_x0, band, 4.0, 4.0, "dDTDTCTDTDd", NTAIL, ["vss", "switch", "ntail", "copy"])
-ntail_2 = Group("nmos", tail_x0, band + 5.6, 4.0, 4.0, "dTDCDTDCDTd", NTAIL, ["vss", "switch", "ntail", "copy"])
-ntail_3 = Group("nmos", tail_x0, band + 11.2, 4.0, 4.0, "dDTDCTCDTDTd", NTAIL, ["vss", "switch", "ntail", "copy"])
+ntail_1 = Group("nmos", tail_x0, band, 2.0, 2.0, "dDTDTCTDTDd", NTAIL, ["vss", "switch", "ntail", "copy"])
+ntail_2 = Group("nmos", tail_x0, band + 5.6, 2.0, 2.0, "dTDCDTDCDTd", NTAIL, ["vss", "switch", "ntail", "copy"])
+ntail_3 = Group("nmos", tail_x0, band + 11.2, 2.0, 2.0, "dDTDCTCDTDTd", NTAIL, ["vss", "switch", "ntail", "copy"])
 
 # band wiring; Metal3 columns climb from the fold stage, Metal4 rows cross the band
 FOLD_A_X, FOLD_B_X, TAIL_X = 17.8, 19.0, 22.5
