@@ -23,7 +23,7 @@ Attempts
      within -9.7 % (ss_cold, 0.5 V) and +8.9 % (ff_hot, 0.8 V), but the locked step row then took
      209.5 ns at ss_cold (the switch-node note), so these units were given up.
   2. The same ratio in units of 2 um by 2 um. Settling is met, and the summed gm spans -12.5 %
-     (ss_cold, 0.41 V) to +11.9 % (ff_hot, 0.8 V). The shorter units have more drain-induced
+     (ss_cold, 0.5 V) to +11.9 % (ff_hot, 0.8 V). The shorter units have more drain-induced
      current at high drain voltage and less room near triode.
   3. The NMOS pair at 28 um and at 24 um on the 2 um units. A wider pair lifts the dip at ss_cold
      and the peak at ff_hot together, and a narrower one lowers both, so the span between them
