@@ -206,7 +206,8 @@ it.
        twice one pair device, and ``vsw`` at three eighths of vdd, so the hand-over sits near
        0.41 V at 1.08 V and near 0.49 V at 1.32 V.
      - ``make oplist`` (schematic): the tail keeps 109 mV at ss_cold and 156 mV at ss_hot up to
-       0.8 V. Row handover_midpoint (0.40 to 0.50 V): 0.409 to 0.493 V on the extracted core.
+       0.8 V. Row handover_midpoint (0.40 to 0.50 V): 0.411 to 0.496 V on the extracted core
+       (``make record-handover``).
    * - W2
      - DAC references that follow the pairs' share settle in microseconds, so a trimmed sample
        would still carry half its outgoing correction 200 ns after a wide step.
@@ -219,11 +220,12 @@ it.
      - The first revision's pair at gm/ID 17 to 19 is in moderate inversion, so gm bulges 16 to
        18 % through the hand-over.
      - medium
-     - Both pairs in weak inversion (PMOS near 26, NMOS near 27 at tt). The NMOS tail is 11 of 12
-       diode units, because in weak inversion it runs rich at its higher drain voltage (the
-       nmos-tail-ratio failure note).
+     - Both pairs in weak inversion (PMOS near 26 at tt, the NMOS pair 32 um wide, above it). The
+       NMOS tail is 11 of 12 diode units of 1 um by 3 um, because in weak inversion it runs rich
+       at its higher drain voltage (the nmos-tail-ratio failure note, five attempts).
      - Rows handover_gm_low and handover_gm_high (within 10 % of the value at 0.275 V, every
-       corner), and the hand-over record (doc/records/handover.md).
+       corner): -8.3 % at ss_cold and 0.5 V, +8.4 % at ff_hot and 0.8 V, on the extracted core
+       (``make record-handover``, the hand-over record doc/records/handover.md).
    * - W4
      - Above the hand-over the fold mirror would carry 78 uA, and its margin falls to 5 to 20 mV
        at ff_hot.

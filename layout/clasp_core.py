@@ -457,8 +457,8 @@ for level, start in ((vdd_top, 30.0), (vbp_top, 25.0), (vcp_top, 27.0)):
 
 band = 62.0
 npair_rail = tap("ptap1", 0.3, band - 2.2, 12.8)
-npair_1 = Group("nmos", 2.6, band, 0.5, 3.25, "dABd", NPAIR, ["ntail", "mir_a", "mir_b"])
-npair_2 = Group("nmos", 2.6, band + 5.6, 0.5, 3.25, "dBAd", NPAIR, ["ntail", "mir_a", "mir_b"])
+npair_1 = Group("nmos", 2.6, band, 0.5, 4.0, "dABd", NPAIR, ["ntail", "mir_a", "mir_b"])
+npair_2 = Group("nmos", 2.6, band + 5.6, 0.5, 4.0, "dBAd", NPAIR, ["ntail", "mir_a", "mir_b"])
 
 pair_rail = tap("ntap1", 15.4, band - 0.7, 11.0, vertical=True)
 pair_1 = Group("pmos", 17.4, band, 0.5, 4.0, "dABd", PAIR, ["tail", "fold_a", "fold_b"])
@@ -476,9 +476,9 @@ rect("nwell", 16.8, band + 12.8, copies.x1 + 0.6, band + 20.4)
 
 tail_x0 = pair_well_right + 2.0
 ntail_rail = tap("ptap1", tail_x0, band - 2.2, 64.0)
-ntail_1 = Group("nmos", tail_x0, band, 2.0, 2.0, "dDTDTCTDTDd", NTAIL, ["vss", "switch", "ntail", "copy"])
-ntail_2 = Group("nmos", tail_x0, band + 5.6, 2.0, 2.0, "dTDCDTDCDTd", NTAIL, ["vss", "switch", "ntail", "copy"])
-ntail_3 = Group("nmos", tail_x0, band + 11.2, 2.0, 2.0, "dDTDCTCDTDTd", NTAIL, ["vss", "switch", "ntail", "copy"])
+ntail_1 = Group("nmos", tail_x0, band, 3.0, 1.0, "dDTDTCTDTDd", NTAIL, ["vss", "switch", "ntail", "copy"])
+ntail_2 = Group("nmos", tail_x0, band + 5.6, 3.0, 1.0, "dTDCDTDCDTd", NTAIL, ["vss", "switch", "ntail", "copy"])
+ntail_3 = Group("nmos", tail_x0, band + 11.2, 3.0, 1.0, "dDTDCTCDTDTd", NTAIL, ["vss", "switch", "ntail", "copy"])
 
 # band wiring; Metal3 columns climb from the fold stage, Metal4 rows cross the band
 FOLD_A_X, FOLD_B_X, TAIL_X = 17.8, 19.0, 22.5

@@ -12,15 +12,15 @@ XMinb fold_b inn tail tail sg13_lv_pmos w=72u l=0.5u ng=18 ; gm/id near 26 at 7 
 XMswitch switch vsw tail tail sg13_lv_pmos w=144u l=0.5u ng=36
 
 * nmos pair and its tail, fed by the switch current
-XMswitch_diode switch switch vss vss sg13_lv_nmos w=2u l=2u m=12 ; twelve units at the full tail, small, so the switch node follows a step of thr within 100 ns
-XMntail ntail switch vss vss sg13_lv_nmos w=2u l=2u m=11 ; eleven of twelve, because its drain sits higher and weak inversion gives it about 10 % more there
-XMinna mir_a inp ntail vss sg13_lv_nmos w=26u l=0.5u ng=8 ; gm/id near 27 at 7 uA, a little above the pmos pair, to fill the dip where the nmos tail nears triode at ss_cold; drain on the gp side like XMina
-XMinnb mir_b inn ntail vss sg13_lv_nmos w=26u l=0.5u ng=8 ; as XMinna
+XMswitch_diode switch switch vss vss sg13_lv_nmos w=1u l=3u m=12 ; twelve units at the full tail; 3 um2 a unit, small, so the switch node follows a step of thr within 150 ns at ss_cold
+XMntail ntail switch vss vss sg13_lv_nmos w=1u l=3u m=11 ; eleven of twelve, because its drain sits higher and weak inversion gives it more there; 3 um long for less drain-induced current there than 2 um units
+XMinna mir_a inp ntail vss sg13_lv_nmos w=32u l=0.5u ng=8 ; wide for a gm/id above the pmos pair's, to fill the dip where the nmos tail nears triode at ss_cold; drain on the gp side like XMina
+XMinnb mir_b inn ntail vss sg13_lv_nmos w=32u l=0.5u ng=8 ; as XMinna
 
 * switch-current copies into the folding nodes
 * Each folding node gets back the full switch current, so the mirror carries the same current
 * at every threshold while the nmos pair draws its share from the mirror nodes.
-XMcopy_sink copy switch vss vss sg13_lv_nmos w=2u l=2u m=5 ; about half the switch current at its higher drain
+XMcopy_sink copy switch vss vss sg13_lv_nmos w=1u l=3u m=5 ; about half the switch current at its higher drain
 XMcopy_diode copy copy vdd vdd sg13_lv_pmos w=4u l=1u m=2 ; two units at half the switch current
 XMcopy_a fold_a copy vdd vdd sg13_lv_pmos w=4u l=1u m=4 ; 2:1, the full switch current
 XMcopy_b fold_b copy vdd vdd sg13_lv_pmos w=4u l=1u m=4 ; 2:1, the full switch current

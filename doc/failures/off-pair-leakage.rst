@@ -20,7 +20,12 @@ Attempts
      switch-node note). ``signoff sim signoff/clasp.toml handover --corner tt,ss_cold,ss_hot,ff_hot``
      on the extracted core gives 0.89 % at ss_hot and 1.50 % at ff_hot.
 
+  3. The mirror in units of 1 um by 3 um, half the width again, with the NMOS pair at
+     32 um (the NMOS tail note). ``make record-handover`` on the extracted core gives 0.79 % at
+     ss_hot and 0.69 % at ff_hot.
+
+Fix
+  The narrower, longer tail units of attempt 3, which leak less at zero gate voltage.
+
 Status
-  Open after two attempts, listed in signoff/pending as row handover_ends with 1.50 % at ff_hot.
-  The error it makes is small: 1.5 % of the NMOS pair's offset, about 0.03 mV, enters a search at
-  0.2 V.
+  Met: handover_ends holds at the four corners with 0.79 % at ss_hot.

@@ -13,6 +13,8 @@ Cause
   folding nodes, follows that node slowly, and the line's last 0.1 % waits for it.
 
 Fix
-  The mirror units are 2 um by 2 um, a quarter of the gate area. The step then settles in 127.6 ns
-  (rise) and 44 ns (fall) at ss_cold on the schematic. The cost is in the gm budget of the
-  hand-over (the NMOS tail note).
+  The mirror units are small: first 2 um by 2 um, a quarter of the gate area, with which the step
+  settled in 127.6 ns (rise) and 44 ns (fall) at ss_cold on the schematic, and now 1 um by 3 um,
+  3 um2 each, chosen for the gm budget of the hand-over (the NMOS tail note). With these the
+  locked step settles in 140.7 ns (rise, ss_cold) and 87.2 ns (fall, ss_hot) on the extracted
+  core (``signoff sim signoff/clasp.toml step step_wide --corner ss_cold,tt,ss_hot,ff_hot``).

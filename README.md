@@ -12,8 +12,9 @@ beside it, its gate at `vsw` (three eighths of the supply, from clasp_bias), tak
 `thr` rises through about 0.4 to 0.5 V and hands it through an NMOS mirror to an NMOS pair, whose
 drains fold into the sources of the fold mirror's cascodes. Both pairs run in weak inversion, where
 gm follows the current, so the sum of their transconductances stays within 10 % of its value at
-0.275 V across the range. A copy of the switch current is fed back into each folding node, so the
-fold mirror carries the same current on both sides of the hand-over. The
+0.275 V across the range: from -8.3 % (ss_cold, 0.5 V) to +8.4 % (ff_hot, 0.8 V) on the
+extracted core (doc/records/handover.md). A copy of the switch current is fed back into each
+folding node, so the fold mirror carries the same current on both sides of the hand-over. The
 output NMOS gate `gn` is a quasi-floating gate, coupled to `gp` by Cq and held by Rq at the gate of
 a replica, whose drain an amplifier holds at the line, so both output devices move together on a
 fast edge and the replica sets the quiescent current at every threshold. The compensation
@@ -161,7 +162,7 @@ given with the sign-off run under Results.
 | PMOS input pair | 2 by 2 common centroid (dABd over dBAd) of nine-finger units in its own n-well tied to the tail, dummies on the tail |
 | current switch | two 18-finger rows beside the PMOS pair in the same well, with a well tie between them |
 | NMOS input pair | 2 by 2 common centroid (dABd over dBAd) of four-finger units above the fold mirror, dummies on its tail |
-| NMOS tail mirror | switch diode (12 units), NMOS tail (11) and copy sink (5) interdigitated in three rows of 4 um by 4 um fingers, dummies on vss |
+| NMOS tail mirror | switch diode (12 units), NMOS tail (11) and copy sink (5) interdigitated in three rows of 1 um by 3 um fingers, dummies on vss |
 | switch-current copies | dabDbad, the copy diode between the fold_a and fold_b copies, in a well on vdd |
 | folding sinks | interdigitated dABABABAd over dBABABABd, dummies on vss |
 | fold mirror | interdigitated in two rows of eight two-finger units, dummies on vdd |
