@@ -79,7 +79,7 @@ def static_deck(vdd):
         "rbias_forced ibias_forced 0 10meg",
         "xforced vdd 0 ibias_forced thr line_forced line_forced trim_pin strobe_pin"
         " c5_pin c4_pin c3_pin c2_pin c1_pin c0_pin cmp_forced clasp_buffer",
-        f"vforce line_forced 0 {THRESHOLD - FORCE}",
+        f"vforce line_forced 0 {THRESHOLD}",
         "",
         ".control",
     ]
@@ -89,8 +89,11 @@ def static_deck(vdd):
         return steps + [f"alter vtrim dc={mode * vdd}", "op"]
 
     # Print each value at once, because the next operating point starts a new plot. The buffer's
-    # output current is the forcing current plus that of the 10 kohm load.
-    lines += apply(0) + ["let source_current = i(vforce) + v(line_forced) / 10k", "print source_current"]
+    # output current is the forcing current plus that of the 10 kohm load. The forced copy starts
+    # at the threshold and moves to the source point from there, because an operating point that
+    # began with it sourcing at full current failed at ss_cold.
+    lines += apply(0) + [f"alter vforce dc={THRESHOLD - FORCE}", "op",
+                         "let source_current = i(vforce) + v(line_forced) / 10k", "print source_current"]
     lines += [f"alter vforce dc={THRESHOLD + FORCE}", "op",
               "let sink_current = -i(vforce) - v(line_forced) / 10k", "print sink_current"]
     # The forced copy shares the code pins. Left sinking at full current, it made the next

@@ -205,7 +205,7 @@ it.
      - A 72 um PMOS pair at 7 uA a device (gm/ID near 26 at tt) on a 14 uA tail, a switch of
        twice one pair device, and ``vsw`` at three eighths of vdd, so the hand-over sits near
        0.41 V at 1.08 V and near 0.49 V at 1.32 V.
-     - ``make oplist`` (schematic): the tail keeps 109 mV at ss_cold and 156 mV at ss_hot up to
+     - ``make oplist`` (schematic): the tail keeps 108 mV at ss_cold and 155 mV at ss_hot up to
        0.8 V. Row handover_midpoint (0.40 to 0.50 V): 0.411 to 0.496 V on the extracted core
        (``make record-handover``).
    * - W2
@@ -230,10 +230,10 @@ it.
      - Above the hand-over the fold mirror would carry 78 uA, and its margin falls to 5 to 20 mV
        at ff_hot.
      - medium
-     - Each folding node gets back a copy of the full switch current, so the mirror carries 52
-       to 60 uA at every threshold and corner.
-     - ``make oplist`` at thr = 0.4 to 0.8 V (doc/operating_point.rst). The mirror keeps 51 to
-       58 mV at ff_hot, where its cascode keeps 46 to 69 mV (crossing_headroom).
+     - Each folding node gets back a copy of the full switch current, so the mirror carries 55
+       to 61 uA at every threshold and corner.
+     - ``make oplist`` at thr = 0.4 to 0.8 V (doc/operating_point.rst). The mirror keeps 50 to
+       55 mV at ff_hot, where its cascodes keep 26 to 29 mV (crossing_headroom).
    * - W5
      - The supply current at 0.8 V is about 0.49 mA against the plan's 0.45 mA.
      - low

@@ -149,9 +149,14 @@ The bench ``model`` of signoff/clasp.toml runs the block runs, fits the paramete
 deck on the model and prints ugb_error_pct, the relative difference of the model's unity-gain
 frequency from the transistors', beside both unity-gain frequencies, both phase margins and every
 fitted parameter. It fails on any failed simulation or fit. The specification's row model_ugb holds
-ugb_error_pct to 10 % at every corner. The figures below are from the runs of ``make
-record-rejection`` (one ``signoff sim signoff/clasp.toml model --corner CORNER -j 1`` a corner, 27 to
-42 s each), on the schematic blocks with the extracted core.
+ugb_error_pct to 10 % at every corner.
+
+The bench then runs the loop at thr = 0.8 V, where the NMOS pair carries the tail, on the
+transistors and on the model fitted at 0.275 V, and prints ugb_top_error_pct, the difference
+between the two. The project's row model_ugb_top holds it to 10 % at every corner. It is met, so
+the model carries no hand-over between the pairs. The figures below are from ``signoff sim
+signoff/clasp.toml model --corner ss_cold,tt,ss_hot,ff_hot -j 4`` on the tree of commit a9f804e,
+on the schematic blocks with the extracted core (7 min 48 s).
 
 .. list-table::
    :header-rows: 1
@@ -161,26 +166,45 @@ record-rejection`` (one ``signoff sim signoff/clasp.toml model --corner CORNER -
      - Model (MHz)
      - ugb_error_pct
      - Phase margin, transistors and model (deg)
+     - Transistors at 0.8 V (MHz)
+     - ugb_top_error_pct
    * - tt
-     - 23.37
-     - 23.45
-     - 0.34
-     - 64.04, 64.09
-   * - ss_cold
+     - 24.10
      - 24.26
-     - 24.34
-     - 0.35
-     - 65.23, 65.24
+     - 0.67
+     - 60.63, 60.36
+     - 25.06
+     - 3.2
+   * - ss_cold
+     - 25.64
+     - 25.81
+     - 0.65
+     - 61.82, 61.58
+     - 24.86
+     - 3.8
    * - ss_hot
-     - 17.94
-     - 18.00
-     - 0.30
-     - 66.95, 66.98
+     - 18.19
+     - 18.30
+     - 0.60
+     - 63.92, 63.70
+     - 18.39
+     - 0.5
    * - ff_hot
-     - 21.38
-     - 21.45
-     - 0.33
-     - 62.41, 62.49
+     - 21.71
+     - 21.84
+     - 0.61
+     - 59.12, 58.82
+     - 23.88
+     - 8.5
+
+At ff_hot the NMOS pair gives 12 % more gm at 0.8 V than the PMOS pair at 0.275 V (the hand-over
+record), which is most of the 8.5 %.
+
+At ss_cold eight of the nine operating points of the static deck fall back to ngspice's transient
+operating point, which finishes each of them, and the run takes about five minutes against under
+one at the other corners. The forced
+copy of the buffer is returned to ``thr`` after the current-limit points, because left sinking it
+made the next operating point fail there (the operating-point-convergence failure note).
 
 The model is loaded by ``pre_osdi`` at the head of the ``.control`` section of its own decks
 (clasp.ngspice.Model and preload). Only the model bench and the records use it, whereas the

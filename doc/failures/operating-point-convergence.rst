@@ -13,6 +13,19 @@ Cause
   operating point there.
 
 Fix
-  Both configurations run ngspice with ``itl1=500`` beside ``method=gear reltol=1e-4``. The
-  hand-over bench is one DC sweep, each point starting from the last, in place of an operating
-  point per threshold.
+  Both configurations run ngspice with ``itl1=1000 rshunt=1e13`` beside ``method=gear
+  reltol=1e-4``. The hand-over bench is one DC sweep, each point starting from the last, in place
+  of an operating point per threshold.
+
+Model's static deck
+  With the NMOS tail mirror in 2 um units, every operating point of the model's static deck at
+  ss_cold after the current-limit points failed, and the model bench stopped there. The forced
+  copy of the buffer shares the code pins and was left with its line held 50 mV above ``thr``,
+  sinking at its limit, when the codes changed. It now goes back to ``thr`` first.
+
+  With the mirror in 1 um by 3 um units and the NMOS pair at 32 um, the first operating point,
+  which began with the forced copy's line held 50 mV below ``thr``, sourcing at its limit, failed
+  at ss_cold through gmin stepping, source stepping and the transient operating point, with every
+  node at NaN. The deck now starts the forced copy at ``thr`` and moves it to the source point
+  from there: a copy of that deck, run by hand with ngspice at ss_cold, finished every operating
+  point (source stepping finishes the source point) in 2 min.

@@ -16,66 +16,94 @@ time, outside CI. The slow and cold crossing at 1.08 V is the corner ss_cold, wh
 The configuration design/crossings.toml includes signoff/clasp.toml and adds these five
 `[[corner]]` entries. `signoff validate` accepts it, and `signoff sim` runs its benches at the new
 corners with the rows of the included files. `make -k -j3 crossings` runs each leaf block's
-shortest bench at every crossing, one corner and one thread a run, each into its own folder
-build/crossings/BENCH-CORNER:
+shortest bench and the hand-over bench at every crossing, one corner and one thread a run, each
+into its own folder build/crossings/BENCH-CORNER:
 
     signoff sim design/crossings.toml BENCH --corner CORNER --schematic -j 1 --out build/crossings/BENCH-CORNER
 
 | Block | Bench | Rows |
 |---|---|---|
-| clasp_core | loop, thr = 0.2 and 0.35 V | ugb, phase_margin, buffer_pole, dc_gain |
-| clasp_bias | quiescent, thr = 0.2 and 0.35 V | quiescent_current |
-| clasp_bias | oplist, thr = 0.2 and 0.35 V (with `--at vthr=0.2,0.35`) | none, margins of every device |
+| clasp_core | loop, thr = 0.2, 0.5 and 0.8 V | ugb, phase_margin, buffer_pole, dc_gain and their wide twins |
+| clasp_core | handover, thr from 0.2 to 0.8 V | handover_midpoint, handover_gm_low, handover_gm_high, handover_ends |
+| clasp_bias | quiescent, thr = 0.2, 0.5 and 0.8 V | quiescent_current |
+| clasp_bias | oplist, thr = 0.2, 0.5 and 0.8 V (with `--at vthr=0.2,0.5,0.8`) | none, margins of every device |
 | clasp_trim | dac (benches/blocks/dac.sp) | none |
 | clasp_mode | mode (benches/blocks/mode.sp) | none |
 
-Every figure below is from one run of `make -k -j2 crossings` at commit 5d38e00, on the schematic
-netlists (no extracted layout), with both cascode boosters in clasp_fold and the folding and mirror
-levels of clasp_bias taken from dense diodes. All 25 runs finished without an error, in 2 min 24 s.
+Every figure below is from one run of `make -k -j3 crossings` on the tree of commit 42dbf5b, on
+the schematic netlists (no extracted layout): the complementary input stage with the NMOS tail
+mirror in 1 um by 3 um units and the NMOS pair at 32 um. All 30 runs finished without a
+simulation error in 3 min 38 s; make stops with an error because four of them miss a row, as
+listed below.
 
 ## Rows
 
-Each entry is the worse of the two thresholds, and the quiescent current gives both.
+Each entry is the worst of the three thresholds, and the quiescent current gives the range.
 
 | Row | Limit | ss_cold_high | ff_hot_low | ff_cold_high | ss_hot_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|---|
-| ugb | at least 15 MHz | 24.32 | 20.84 | 28.38 | 20.65 | 18.07 |
-| phase_margin | at least 55 deg | 65.44 | 61.56 | 59.93 | 61.30 | 67.20 |
-| buffer_pole | at least 5 | 7.30 | 8.03 | 7.64 | 8.06 | 7.41 |
-| dc_gain | at least 70 dB | 83.52 | 72.98 | 82.24 | 76.03 | 73.70 |
-| quiescent_current | 120 to 180 uA | 143.5 to 143.8 | 147.3 to 147.6 | 145.2 to 145.4 | 145.4 to 145.8 | 147.9 to 148.2 |
+| ugb | at least 15 MHz | 25.61 | 20.89 | 29.84 | 20.50 | 18.09 |
+| phase_margin | at least 55 deg | 59.65 | 59.08 | **51.99** (0.5 V) | 59.24 | 62.39 |
+| buffer_pole | at least 5 | 6.45 | 7.29 | 6.43 | 7.59 | 6.89 |
+| dc_gain | at least 70 dB | 82.86 | **68.97** (0.8 V) | 81.90 | 70.49 | 74.17 |
+| quiescent_current | 120 to 180 uA | 148.5 to 158.1 | 147.0 to 158.1 | 151.9 to 161.9 | 143.6 to 154.5 | 153.7 to 161.0 |
+| handover_midpoint | 0.40 to 0.50 V | **0.5006** | 0.4076 | 0.4979 | 0.4109 | 0.4961 |
+| handover_gm_low | at least -10 % | -3.7 | -1.6 | -0.4 | -2.7 | -1.1 |
+| handover_gm_high | at most +10 % | +3.3 | +4.9 | +6.6 | +2.8 | +8.4 |
+| handover_ends | at most 1 % | 0.002 | **1.39** | 0.007 | 0.79 | 0.69 |
 
-Every row is met at every crossing. The DC loop gain comes within 3.0 dB of its limit at ff_hot_low
-(thr = 0.2 V).
+Four figures miss (bold), none at the macro's four corners, and all four are listed in
+signoff/pending as crossing_wide:
+
+- phase_margin at ff_cold_high and 0.5 V, 52.0 deg. At the middle of the hand-over the line is
+  also the input common mode, and the part of the tail that the switch passes follows it. That
+  current reaches the NMOS pair and the copies into the folding nodes through the pole of the
+  switch node, which lies near the unity-gain frequency at fast and cold (31 MHz here), so the
+  two halves of the common-mode current no longer cancel there. A 100 pF capacitor on the switch
+  node, as a diagnosis only, brought the margin back to 55.7 deg on the design of that time
+  (the hand-over phase failure note).
+- dc_gain at ff_hot_low and 0.8 V, 69.0 dB. With the line at 0.8 V from a 1.08 V supply the
+  output PMOS has 0.28 V across it and the output stage loses gain; at ss_hot_bcs, the other
+  low-supply hot crossing, the gain is 70.5 dB.
+- handover_midpoint at ss_cold_high, 0.5006 V, and handover_ends at ff_hot_low, 1.39 %. The
+  midpoint follows `vsw`, three eighths of the supply, so it spans 0.408 to 0.501 V over the
+  supply range, nearly the whole window. At ff_hot_low the midpoint is lowest and the switch,
+  in weak inversion, still passes 1.39 % of the tail at thr = 0.2 V. Lowering `vsw` would mend
+  the first and worsen the second, so `vsw` stays.
 
 ## Operating point
 
-Smallest Vds - Vdsat over both thresholds, from the oplist runs. Core devices include the trim
-DAC's units and cascodes. Gate capacitors, switches and logic are not counted.
+Smallest Vds - Vdsat over the three thresholds, from the oplist runs. Core devices include the trim
+DAC's units and cascodes. Gate capacitors, switches, logic gates and diode-connected devices are
+not counted, nor the replica amplifier's pair whose input has no room at that threshold by design
+(its NMOS pair and tail at 0.2 V, its PMOS pair and tail at 0.5 and 0.8 V).
 
 | Corner | Smallest in clasp_bias | Smallest in the core | `gp` position |
 |---|---|---|---|
-| ss_cold_high | 80 mV, Mrep | 62 mV, Mhold_line, Mmir_a and Mmir_b | 0.52 to 0.53 |
-| ff_hot_low | 60 mV, Mref | 30 mV, Mmc_b (Mboost_in_a and Mboost_in_b 33 mV) | 0.67 to 0.71 |
-| ff_cold_high | 80 mV, Mrep | 60 mV, Mmir_a and Mmir_b | 0.67 to 0.68 |
-| ss_hot_bcs | 74 mV, Mrep | 22 mV, Mhold_line (fold stage 51 mV, Mmir_a and Mmir_b) | 0.26 to 0.31 |
-| ff_hot_wcs | 60 mV, Mref | 23 mV, Mboost_in_a and Mboost_in_b (Mmc_a and Mmc_b 25 mV) | 0.82 to 0.85 |
+| ss_cold_high | 111 mV, Mbn_src | 51 mV, Mhold_ntail (0.5 V) | 0.47 to 0.52 |
+| ff_hot_low | 70 mV, Mtr_sink | 10 mV, Mina and Minb (0.2 V); Mboost_in 29 to 35 mV, Mmc 33 to 42 mV, Mout_n and Mrep 35 mV (0.2 V), Mout_p 40 mV (0.8 V) | 0.53 to 0.69 |
+| ff_cold_high | 113 mV, Mbn_src | 57 mV, Mmir_b | 0.62 to 0.67 |
+| ss_hot_bcs | 92 mV, Mtr_casc | 29 mV, Mcasc_a (0.8 V); Mout_p 37 mV (0.8 V), Mout_n 41 mV and Mntail 42 mV (0.2 V) | 0.11 to 0.29 |
+| ff_hot_wcs | 80 mV, Mtr_sink | -7 mV, Mina and Minb (0.2 V); Mboost_in 19 to 25 mV, Mmc 27 to 34 mV, Mout_n 34 mV (0.2 V) | 0.75 to 0.83 |
 
 The folding level ``vcn`` and the fold-mirror level ``vcp`` are diodes of the cascodes' own length
 at 20 to 30 times the cascodes' current density, so both follow the transistors and neither holds a
 resistor. The listings at ss_hot_bcs and ff_hot_wcs therefore read as those at ss_hot and ff_hot.
-Every device of the fold stage, the bias and the trim DAC keeps 50 mV at ss_cold_high, ff_cold_high
-and ss_hot_bcs. The replica amplifier's line input Mhold_line keeps 22 mV at ss_hot_bcs with the
-line at 0.2 V, as it does at ss_hot, which is a case of clasp_qfg.
+Every device of the fold stage, the bias and the trim DAC keeps 50 mV at ss_cold_high and
+ff_cold_high.
 
 At fast and hot the fold mirror and its cascode have 0.448 V of room (thr = 0.2 V) against the
 0.470 V that their saturation voltages and two margins need, so no level serves both. The mirror
 level is set to give the mirror 50 mV at ss and 105 C, and the mirror cascodes take the shortfall:
-25 mV at ff_hot_wcs and ff_hot, 30 to 34 mV at ff_hot_low. The booster inputs keep 23 to 34 mV
-there for reasons of the fold stage alone, and the folding sinks at ff_hot_low keep 49.8 mV,
+27 to 34 mV at ff_hot_wcs, 33 to 42 mV at ff_hot_low. The booster inputs keep 19 to 35 mV there
+for reasons of the fold stage alone. The wide PMOS pair in weak inversion needs so little
+source-gate voltage at fast and hot that with thr = 0.2 V it keeps 131 mV across it against a
+138 mV Vdsat (ff_hot_wcs, as at ff_hot), while the folding nodes stay where the sinks need them,
 because the folding-node window has no width at fast and hot with thr = 0.2 V. The failure note
-"Folding and mirror levels at the corner crossings" gives the three attempts and these figures.
-The case stays listed in signoff/pending as crossing_headroom.
+"Folding and mirror levels at the corner crossings" gives the three attempts on the levels. At
+ss_hot_bcs and 0.8 V the gp-side folded cascode and the output PMOS keep 29 and 37 mV, as at
+ss_hot (handover_headroom). The cases stay listed in signoff/pending as crossing_headroom and
+handover_headroom; every row but the four above holds at them.
 
 The design-time bench fold_level (benches/blocks/fold_level.sp) compares the folding level of the
 first rppd drop, of a weak 1 um by 4 um diode and of the present dense diode, each as the source of
@@ -105,8 +133,8 @@ quantisation).
 |---|---|---|---|---|---|
 | DAC unit (nA) | 44.04 | 44.42 | 44.29 | 44.14 | 44.58 |
 | DAC nonlinearity (LSB) | 0.007 | 0.007 | 0.004 | 0.017 | 0.004 |
-| DAC unit shift, fold nodes 0.15 to 0.3 V (%) | 0.002 | 0.003 | 0.003 | 0.003 | 0.001 |
-| latch offset (mV) | 0.17 | 0.17 | 0.16 | 0.17 | 0.17 |
+| DAC unit shift, fold nodes 0.15 to 0.3 V (%) | 0.002 | 0.003 | 0.003 | 0.003 | 0.002 |
+| latch offset (mV) | 0.67 | 0.17 | 0.66 | 0.17 | 0.15 |
 
 Both blocks work at every crossing.
 
