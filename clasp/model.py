@@ -90,12 +90,13 @@ def static_deck(vdd):
 
     # Print each value at once, because the next operating point starts a new plot. The buffer's
     # output current is the forcing current plus that of the 10 kohm load. The forced copy starts
-    # at the threshold and moves to the source point from there, because an operating point that
-    # began with it sourcing at full current failed at ss_cold.
-    lines += apply(0) + [f"alter vforce dc={THRESHOLD - FORCE}", "op",
-                         "let source_current = i(vforce) + v(line_forced) / 10k", "print source_current"]
-    lines += [f"alter vforce dc={THRESHOLD + FORCE}", "op",
-              "let sink_current = -i(vforce) - v(line_forced) / 10k", "print sink_current"]
+    # at the threshold and is swept to each current-limit point, every step starting from the last,
+    # because an operating point taken at once at the source point failed at ss_cold.
+    low, high, step = round(THRESHOLD - FORCE, 6), round(THRESHOLD + FORCE, 6), round(FORCE / 10, 6)
+    lines += apply(0) + [f"dc vforce {THRESHOLD} {low} {-step}", f"meas dc source_at find i(vforce) at={low}",
+                         f"let source_current = source_at + {low} / 10k", "print source_current"]
+    lines += [f"dc vforce {THRESHOLD} {high} {step}", f"meas dc sink_at find i(vforce) at={high}",
+              f"let sink_current = -sink_at - {high} / 10k", "print sink_current"]
     # The forced copy shares the code pins. Left sinking at full current, it made the next
     # operating point fail at ss_cold, so it goes back to the threshold for the trim table.
     lines += [f"alter vforce dc={THRESHOLD}", "op"]

@@ -155,8 +155,9 @@ The bench then runs the loop at thr = 0.8 V, where the NMOS pair carries the tai
 transistors and on the model fitted at 0.275 V, and prints ugb_top_error_pct, the difference
 between the two. The project's row model_ugb_top holds it to 10 % at every corner. It is met, so
 the model carries no hand-over between the pairs. The figures below are from ``signoff sim
-signoff/clasp.toml model --corner ss_cold,tt,ss_hot,ff_hot -j 4`` on the tree of commit a9f804e,
-on the schematic blocks with the extracted core (7 min 48 s).
+signoff/clasp.toml model --corner ss_cold,tt,ss_hot,ff_hot -j 4`` on the tree of commit 5cecee1
+with the static deck's swept current-limit points (committed next), on the schematic blocks with
+the extracted core (6 min 37 s).
 
 .. list-table::
    :header-rows: 1
@@ -169,42 +170,42 @@ on the schematic blocks with the extracted core (7 min 48 s).
      - Transistors at 0.8 V (MHz)
      - ugb_top_error_pct
    * - tt
-     - 24.10
-     - 24.26
+     - 24.08
+     - 24.24
      - 0.67
-     - 60.63, 60.36
-     - 25.06
-     - 3.2
+     - 60.51, 60.24
+     - 24.48
+     - 1.0
    * - ss_cold
-     - 25.64
-     - 25.81
+     - 25.63
+     - 25.80
      - 0.65
-     - 61.82, 61.58
+     - 61.71, 61.45
      - 24.86
-     - 3.8
+     - 3.7
    * - ss_hot
-     - 18.19
-     - 18.30
-     - 0.60
-     - 63.92, 63.70
-     - 18.39
-     - 0.5
+     - 18.14
+     - 18.25
+     - 0.59
+     - 63.85, 63.62
+     - 17.93
+     - 1.8
    * - ff_hot
-     - 21.71
-     - 21.84
-     - 0.61
-     - 59.12, 58.82
-     - 23.88
-     - 8.5
+     - 21.50
+     - 21.63
+     - 0.60
+     - 59.30, 59.00
+     - 22.81
+     - 5.2
 
-At ff_hot the NMOS pair gives 12 % more gm at 0.8 V than the PMOS pair at 0.275 V (the hand-over
-record), which is most of the 8.5 %.
+At ff_hot the NMOS pair gives 8.4 % more gm at 0.8 V than the PMOS pair at 0.275 V (the hand-over
+record), which is most of the 5.2 %.
 
-At ss_cold eight of the nine operating points of the static deck fall back to ngspice's transient
-operating point, which finishes each of them, and the run takes about five minutes against under
-one at the other corners. The forced
-copy of the buffer is returned to ``thr`` after the current-limit points, because left sinking it
-made the next operating point fail there (the operating-point-convergence failure note).
+At ss_cold three operating points of the static deck (the trim table's codes) fall back to
+ngspice's transient operating point, which finishes each of them, and the run takes about five
+minutes against under one at the other corners. The forced copy of the buffer is swept from
+``thr`` to each current-limit point and returned to ``thr`` after them, because taken at once
+those points failed there (the operating-point-convergence failure note).
 
 The model is loaded by ``pre_osdi`` at the head of the ``.control`` section of its own decks
 (clasp.ngspice.Model and preload). Only the model bench and the records use it, whereas the

@@ -26,6 +26,9 @@ Model's static deck
   With the mirror in 1 um by 3 um units and the NMOS pair at 32 um, the first operating point,
   which began with the forced copy's line held 50 mV below ``thr``, sourcing at its limit, failed
   at ss_cold through gmin stepping, source stepping and the transient operating point, with every
-  node at NaN. The deck now starts the forced copy at ``thr`` and moves it to the source point
-  from there: a copy of that deck, run by hand with ngspice at ss_cold, finished every operating
-  point (source stepping finishes the source point) in 2 min.
+  node at NaN. Starting the copy at ``thr`` and taking a second operating point at the source
+  point finished in one ngspice run and failed in the next, with one thread. The deck now sweeps
+  the forced line from ``thr`` to each current-limit point in 5 mV steps, each starting from the
+  last, and reads the current at the end: a copy of that deck, run by hand at ss_cold with the
+  start-up file and the single thread that signoff gives ngspice, finished every point in 4 min
+  23 s, and gave the same source and sink currents as the run that had finished.

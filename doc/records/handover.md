@@ -2,7 +2,7 @@
 
 The pmos pair carries the tail current at low thresholds and the current switch hands it to the nmos pair as `thr` rises past `vsw`. The table gives, at each corner of the macro, the threshold at which the switch carries half of the tail, the spread of the input transconductance (the mean gm of a device of each pair, summed) from 0.2 to 0.8 V against its value at 0.275 V, the other pair's share of the current at the ends of the range, and the lowest unity-gain frequency and phase margin of the loop bench from 0.2 to 0.8 V in steps of 0.05 V. Every figure is from transistors, with the extracted core and the schematic bias, trim and mode blocks.
 
-Made by `make record-handover`, which runs `signoff sim signoff/clasp.toml handover` and `signoff sim signoff/clasp.toml loop` with `--at vthr=0.2,...,0.8` at tt, ss_cold, ss_hot and ff_hot and then `python3 -m clasp.handover_record`, on the tree of commit 320517d with uncommitted changes.
+Made by `make record-handover`, which runs `signoff sim signoff/clasp.toml handover` and `signoff sim signoff/clasp.toml loop` with `--at vthr=0.2,...,0.8` at tt, ss_cold, ss_hot and ff_hot and then `python3 -m clasp.handover_record`, on the tree of commit 5cecee1.
 
 | Corner | Midpoint (V) | gm, lowest (%) | gm, highest (%) | nmos share at 0.2 V (%) | pmos share at 0.8 V (%) | Unity-gain, lowest (MHz) | Phase margin, lowest (deg) |
 |---|---|---|---|---|---|---|---|
