@@ -1,3 +1,4 @@
+import os
 import sys
 
 import numpy as np
@@ -9,6 +10,15 @@ from clasp.waves import read
 STEP = 0.025
 THRESHOLDS = np.round(np.arange(0.2, 0.8 + STEP / 2, STEP), 3)
 REFERENCE = 0.275
+# The sweep goes on above the range where the supply leaves the output PMOS 0.4 V, so that a
+# midpoint above 0.8 V is still found and judged, and not lost as a run with no value.
+ROOM = 0.4
+
+
+def swept(vdd):
+    """The thresholds of the sweep: the range, and above it as far as the supply leaves room."""
+    top = max(THRESHOLDS[-1], np.floor((vdd - ROOM) / STEP + 1e-9) * STEP)
+    return np.round(np.arange(THRESHOLDS[0], top + STEP / 2, STEP), 3)
 
 
 def input_devices(found):
@@ -27,23 +37,23 @@ def input_devices(found):
     return pmos, nmos, switch
 
 
-def deck(groups):
+def deck(groups, thresholds):
     # one dc sweep, each point starting from the last, converges where separate operating points do not
     saves = " ".join(f"@n.{path}.n{model}[ids] @n.{path}.n{model}[gm]" for path, model in groups)
     lines = [circuit(f"vthr thr_src 0 {REFERENCE}"), *held_pins(), ".control", f"save {saves}",
-             f"dc vthr {THRESHOLDS[0]} {THRESHOLDS[-1]} {STEP}", "set wr_singlescale", "set wr_vecnames",
+             f"dc vthr {thresholds[0]} {thresholds[-1]} {STEP}", "set wr_singlescale", "set wr_vecnames",
              f"wrdata handover_sweep.txt {saves}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def sweep(folder, pmos, nmos, switch):
+def sweep(folder, pmos, nmos, switch, thresholds):
     """Per threshold: pmos pair current, nmos pair current, switch current and the mean gm of a device of each pair, summed."""
     groups = [(path, "sg13_lv_pmos") for path in pmos] + [(path, "sg13_lv_nmos") for path in nmos] + \
              [(path, "sg13_lv_pmos") for path in switch]
-    simulate(folder, "handover", deck(groups))
+    simulate(folder, "handover", deck(groups, thresholds))
     data = read(folder / "handover_sweep.txt", 1 + 2 * len(groups))
-    if len(data) != len(THRESHOLDS) or not np.allclose(data[:, 0], THRESHOLDS, atol=1e-6):
-        raise MeasureError(f"handover: the sweep holds {len(data)} points, {len(THRESHOLDS)} expected")
+    if len(data) != len(thresholds) or not np.allclose(data[:, 0], thresholds, atol=1e-6):
+        raise MeasureError(f"handover: the sweep holds {len(data)} points, {len(thresholds)} expected")
     current = np.abs(data[:, 1::2])
     gm = data[:, 2::2]
     first_nmos, first_switch = len(pmos), len(pmos) + len(nmos)
@@ -57,15 +67,20 @@ def sweep(folder, pmos, nmos, switch):
 
 
 def figures(rows):
-    """Midpoint, the other pair's share at the ends, and the spread of gm against its value at 0.275 V."""
-    threshold, pmos, nmos, switch, gm = rows.T
-    if np.any(pmos + nmos <= 0):
+    """Midpoint, the other pair's share at the ends, and the spread of gm against its value at 0.275 V.
+
+    The midpoint is sought over the whole sweep, the other figures over 0.2 to 0.8 V."""
+    if np.any(rows[:, 1] + rows[:, 2] <= 0):
         raise MeasureError("handover: a threshold with no input current")
+    whole = rows[:, 2] / (rows[:, 1] + rows[:, 2])
+    if not (whole[0] < 0.5 < whole[-1]):
+        raise MeasureError(f"handover: the nmos share goes from {whole[0]:.3f} to {whole[-1]:.3f} "
+                           f"up to {rows[-1, 0]:.3f} V, with no midpoint")
+    rising = np.maximum.accumulate(whole)
+    midpoint = float(np.interp(0.5, rising, rows[:, 0]))
+    rows = rows[rows[:, 0] <= THRESHOLDS[-1] + 1e-9]
+    threshold, pmos, nmos, switch, gm = rows.T
     share = nmos / (pmos + nmos)
-    if not (share[0] < 0.5 < share[-1]):
-        raise MeasureError(f"handover: the nmos share goes from {share[0]:.3f} to {share[-1]:.3f}, with no midpoint")
-    rising = np.maximum.accumulate(share)
-    midpoint = float(np.interp(0.5, rising, threshold))
     reference = float(np.interp(REFERENCE, threshold, gm))
     spread = (gm / reference - 1) * 100
     return {
@@ -81,8 +96,9 @@ def figures(rows):
 
 def run(folder):
     pmos, nmos, switch = input_devices(buffer_devices())
-    rows = sweep(folder, pmos, nmos, switch)
-    np.savetxt(folder / "handover.csv", rows * [1, 1e6, 1e6, 1e6, 1e6], delimiter=",", fmt="%.5g",
+    rows = sweep(folder, pmos, nmos, switch, swept(float(os.environ["SIGNOFF_VDD"])))
+    in_range = rows[rows[:, 0] <= THRESHOLDS[-1] + 1e-9]
+    np.savetxt(folder / "handover.csv", in_range * [1, 1e6, 1e6, 1e6, 1e6], delimiter=",", fmt="%.5g",
                header="thr_v,pmos_pair_ua,nmos_pair_ua,switch_ua,gm_us", comments="")
     return figures(rows)
 

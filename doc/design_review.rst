@@ -188,16 +188,22 @@ it.
        swing with the supply and the uncascoded tail. Larger booster devices and a longer tail
        reach 75 dB on the first revision's schematic, but are not drawn in the second revision
        (the psrr-mismatch failure note).
-     - Stretch row psrr_dc over ten samples at every corner, printed: see the README's Results.
+     - Stretch row psrr_dc over ten samples at every corner, printed: 49.9 dB worst (ss_cold,
+       0.35 V) in ``make check`` on the tree of commit 0aad3a5, where the hand-over has begun and
+       the NMOS pair and the switch-current copies lead (the psrr-mismatch failure note). Open.
    * - D3
      - At the crossings ss_hot_bcs and ff_hot_wcs the fold mirror keeps 19 mV and its cascodes
        are 13 to 15 mV into triode, because the folding level and the mirror drop are rppd drops.
      - medium
      - ``vcn`` and ``vcp`` come from dense diodes of the cascodes' own lengths, with no resistor,
        so both levels follow the transistors (the crossing-levels failure note, three attempts).
-     - Crossing record (doc/crossings.md). ss_hot_bcs is closed. At ff and 105 C the mirror and
-       its cascode have 0.448 V for the 0.470 V they need with both margins, so the cascodes keep
-       25 to 34 mV there. Listed as crossing_headroom in signoff/pending.
+     - Crossing record (doc/crossings.md, ``make -k -j3 crossings`` on the tree of commit
+       42dbf5b). The fold stage keeps 50 mV at ss_cold_high and ff_cold_high; ss_hot_bcs reads
+       as ss_hot (fold mirror 48 mV at 0.2 V, gp-side folded cascode 29 mV at 0.8 V, listed as
+       handover_headroom). At ff and 105 C the mirror and its cascode have
+       0.448 V for the 0.470 V they need with both margins, so the cascodes keep 27 to 42 mV
+       there, and with thr = 0.2 V the wide PMOS pair keeps -7 to 10 mV. Listed as
+       crossing_headroom in signoff/pending.
    * - W1
      - At ss_cold the first revision's PMOS tail keeps its 50 mV only up to 0.41 V, so a
        hand-over above that starves the tail.

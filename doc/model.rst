@@ -106,27 +106,27 @@ four corners are in the rejection record (doc/records/rejection.md).
    * - a0, fp1, fp2
      - DC gain, dominant and non-dominant pole
      - ac deck, series injection
-     - 12154, 2.144 kHz, 48.44 MHz
+     - 12254, 2.277 kHz, 42.54 MHz
    * - vos
      - offset midway between codes -1 and 0
      - static deck, codes -1 and 0
-     - 0.003 mV
+     - -0.005 mV
    * - trim_lsb, trim_msb
      - weight of the lower five bits and of c5
      - static deck, codes -32, -1, 0, +31
-     - 0.499 mV, 15.97 mV
+     - 0.485 mV, 15.51 mV
    * - trim_half
      - half step added in trim mode
      - half of trim_lsb
-     - 0.250 mV
+     - 0.242 mV
    * - psrr_dc_db, psrr_rise, psrr_level
      - DC rejection, and the frequencies where the input-referred coupling rises and levels off
      - ac deck, supply
-     - 88.8 dB, 1.04 kHz, 105 kHz
+     - 89.2 dB, 1.07 kHz, 119 kHz
    * - feed_gain, feed_peak
      - band-pass feed from the supply onto the output
      - ac deck, supply
-     - 0.330, 7.89 MHz
+     - 0.342, 8.36 MHz
    * - vdd_fit
      - supply of the corner
      - corner
@@ -134,11 +134,11 @@ four corners are in the rejection record (doc/records/rejection.md).
    * - drop_high, drop_low
      - line below vdd and above vss in trim mode
      - static deck, trim mode at -32 and +31
-     - 16.3 mV, 0.01 mV
+     - 22.1 mV, 0.01 mV
    * - isource, isink
      - output current with the line held 50 mV low and high
      - static deck, forced line
-     - 2.38 mA, 0.113 mA
+     - 2.39 mA, 0.124 mA
 
 The model card is written to model_card.txt in the bench's run folder.
 
@@ -221,8 +221,9 @@ record-rejection`` the model's rejection beside the transistors' at each corner.
 doc/records only from complete runs and stop with an error otherwise. The results are in
 doc/records/trim.md and doc/records/rejection.md. In the trim record no search ends at a rail and
 none misses the specification's 0.8 mV, and the residual stays within the rounding of half a step.
-In the rejection record the model follows the transistors within 3.5 dB at every corner from 10 Hz
-to 100 MHz, and the largest differences lie at the notch between 1 and 2 MHz.
+In the rejection record (tree of commit 0aad3a5) the model follows the transistors within 0.1 dB
+at DC and within 4.9 dB at every corner from 10 Hz to 100 MHz. The largest differences lie at the
+notch near 1.3 MHz at ss_cold (4.9 dB) and at 100 MHz (up to 4.3 dB at ss_hot).
 
 What the model leaves out
 -------------------------
@@ -236,5 +237,6 @@ What the model leaves out
   Rq, about the quiescent current, while Cq lets the output NMOS sink more for a few hundred
   nanoseconds.
 * The relaxation of ``gn`` after each compare clock, and the supply current peak that goes with it.
-* The notch of the rejection near 1.6 MHz, which the model renders some 3 dB shallower at tt.
+* The depth of the rejection's notch between 1 and 2 MHz, where the model differs from the
+  transistors by up to 4.9 dB (ss_cold).
 * Noise, the supply current, and the latch's own offset and decision time.

@@ -9,29 +9,29 @@ module clasp_buffer(vdd, vss, ibias, thr, sense, line, trim, strobe, c5, c4, c3,
     // The defaults are the fit at tt of the model bench, which sets every one of them at each corner.
 
     // loop gain, fitted to the series-injection loop run
-    parameter real a0 = 12153.8 from (1:inf);
-    parameter real fp1 = 2143.85 from (0:inf);
-    parameter real fp2 = 48.4389e6 from (0:inf);
+    parameter real a0 = 12254.4 from (1:inf);
+    parameter real fp1 = 2277.33 from (0:inf);
+    parameter real fp2 = 42.5404e6 from (0:inf);
 
     // offset midway between codes -1 and 0, and the dac weights, from the static trim table
-    parameter real vos = 2.58659e-6;
-    parameter real trim_lsb = 0.499217e-3 from (0:inf);
-    parameter real trim_msb = 15.9685e-3 from (0:inf);
-    parameter real trim_half = 0.249609e-3 from [0:inf);
+    parameter real vos = -5.27554e-6;
+    parameter real trim_lsb = 0.484823e-3 from (0:inf);
+    parameter real trim_msb = 15.5052e-3 from (0:inf);
+    parameter real trim_half = 0.242411e-3 from [0:inf);
 
     // supply rejection, from the rejection sweep: input-referred coupling and a feed onto the output
-    parameter real psrr_dc_db = 88.8162 from (0:inf);
-    parameter real psrr_rise = 1036.72 from (0:inf);
-    parameter real psrr_level = 104.867e3 from (0:inf);
-    parameter real feed_gain = 0.329891 from [0:inf);
-    parameter real feed_peak = 7.88778e6 from (0:inf);
+    parameter real psrr_dc_db = 89.1821 from (0:inf);
+    parameter real psrr_rise = 1070.72 from (0:inf);
+    parameter real psrr_level = 118.933e3 from (0:inf);
+    parameter real feed_gain = 0.342255 from [0:inf);
+    parameter real feed_peak = 8.3632e6 from (0:inf);
     parameter real vdd_fit = 1.2 from (0:inf);
 
     // output levels in trim mode and current limits with the line forced
-    parameter real drop_high = 16.308e-3 from [0:inf);
-    parameter real drop_low = 10.1511e-6 from [0:inf);
-    parameter real isource = 2.37998e-3 from (0:inf);
-    parameter real isink = 0.11341e-3 from (0:inf);
+    parameter real drop_high = 22.1112e-3 from [0:inf);
+    parameter real drop_low = 9.09098e-6 from [0:inf);
+    parameter real isource = 2.39234e-3 from (0:inf);
+    parameter real isink = 0.123871e-3 from (0:inf);
 
     // fixed
     parameter real gout = 1.0 from (0:inf);

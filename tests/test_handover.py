@@ -6,9 +6,8 @@ from clasp.handover_record import read_handover, read_loop
 from clasp.measure import MeasureError
 
 
-def sweep(midpoint, slope=0.03, tail=14e-6, gm_per_amp=26.0, bump=0.0):
+def sweep(midpoint, slope=0.03, tail=14e-6, gm_per_amp=26.0, bump=0.0, threshold=handover.THRESHOLDS):
     """Rows of a logistic hand-over with a known midpoint: thr, pmos, nmos, switch, gm."""
-    threshold = handover.THRESHOLDS
     share = 1 / (1 + np.exp(-(threshold - midpoint) / slope))
     gm = gm_per_amp * tail / 2 * (1 + bump * np.exp(-((threshold - midpoint) / 0.05) ** 2))
     return np.column_stack([threshold, tail * (1 - share), tail * share, tail * share, gm])
@@ -37,6 +36,26 @@ def test_other_share_takes_the_larger_end_in_either_order():
     assert early["other_share_pct"] == pytest.approx(early["nmos_share_low_pct"])
     assert late["pmos_share_high_pct"] > late["nmos_share_low_pct"]
     assert late["other_share_pct"] == pytest.approx(late["pmos_share_high_pct"])
+
+
+def test_sweep_reaches_above_the_range_only_where_the_supply_leaves_room():
+    assert handover.swept(1.08)[-1] == pytest.approx(0.8)
+    assert handover.swept(1.2)[-1] == pytest.approx(0.8)
+    assert handover.swept(1.32)[-1] == pytest.approx(0.9)
+    assert handover.swept(1.32)[0] == pytest.approx(0.2)
+
+
+def test_midpoint_above_the_range_is_found_on_the_longer_sweep():
+    figures = handover.figures(sweep(0.83, threshold=handover.swept(1.32)))
+    assert figures["midpoint_v"] == pytest.approx(0.83, abs=2e-3)
+    # the ends are read at 0.2 and 0.8 V, not at the end of the sweep
+    share_08 = 1 / (1 + np.exp(-(0.8 - 0.83) / 0.03))
+    assert figures["pmos_share_high_pct"] == pytest.approx((1 - share_08) * 100, rel=1e-3)
+
+
+def test_midpoint_beyond_the_sweep_fails():
+    with pytest.raises(MeasureError):
+        handover.figures(sweep(0.83))
 
 
 def test_no_handover_fails():

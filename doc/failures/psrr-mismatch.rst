@@ -99,6 +99,43 @@ Candidate fix
   halves the folding nodes' swing and cuts the booster terms to 38 uV/V at ss_hot, but the sinks'
   term rises to 92 uV/V, because the two supply paths above partly cancel in the sinks.
 
+Second revision: the hand-over
+  With the complementary input stage the stretch row falls further near the hand-over. ``make
+  check`` on the tree of commit 0aad3a5 (extracted core, ten samples) gives at thr = 0.35 V
+  56.6 dB at tt, 49.9 dB at ss_cold, 50.1 dB at ss_hot and 60.5 dB at ff_hot, and at 0.2 V 79.1,
+  76.3, 69.5 and 65.6 dB. The psrr_mismatch bench, with the devices of the new stage added,
+  ``signoff sim signoff/clasp.toml psrr_mismatch --corner ss_cold,tt --at vthr=0.35 --schematic``
+  on the same tree, predicts these one-sigma terms in uV/V (root sum of squares in each group;
+  316 uV/V is 70 dB):
+
+  ==================================  ====  =======
+  Group                               tt    ss_cold
+  ==================================  ====  =======
+  NMOS input pair                      750    1781
+  switch-current copies                783    1353
+  PMOS input pair and switch           287     682
+  folding sinks                        107     121
+  boosters with their followers         27      62
+  fold mirror and its cascodes          55      43
+  all others                           under 10 each
+  ==================================  ====  =======
+
+  ``vsw`` is three eighths of the supply, so at 0.35 V, where the hand-over has begun (the switch
+  carries 0.7 uA at tt and 1.7 uA at ss_cold), a change of the supply moves part of the tail from
+  one pair to the other. The buffer's offset is the gm-weighted blend of the two pairs' offsets,
+  so it moves with the supply by the difference of those offsets times the change of the split.
+  The same change of the switch current reaches the folding nodes through the two copies, and
+  their mismatch turns it into a differential current. The nominal response is 27 uV/V at tt and
+  48 uV/V at ss_cold; at 0.2 V the switch carries almost nothing and neither term appears.
+
+  Not mended. Halving both terms would take four times the area of the NMOS pair and of the copies,
+  which slows the switch-current path that already sets the phase dip in the middle of the
+  hand-over (the hand-over phase note) and still leaves the row some 10 dB short at ss_cold. A
+  ``vsw`` that does not follow the supply would remove the term, but the tail's headroom at 1.08 V
+  is what sets the hand-over's place (Clasp-buffer architecture, Input stage). The second trim, the
+  next part of the second revision, trims the NMOS pair on its own and is meant to take both
+  offsets of the blend near zero; it is not built, so that has not been simulated.
+
 Status
   Neither change is in the second revision. The booster and tail groups of the drawn core would
   have to be redrawn for them, and the second revision's tail is already a different device (seven

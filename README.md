@@ -136,9 +136,10 @@ command that made each:
 
 | Record | Target | Result |
 |---|---|---|
-| production search with clasp_sar over 200 seeded offsets, tt | `make record-trim` | worst residual 0.254 mV after trim, none above 0.8 mV, none at a rail (model) |
-| supply rejection from 10 Hz to 100 MHz at each corner, beside the transistors | `make record-rejection` | model within 0.1 dB at DC and 1.4 dB at 1 MHz of the transistors |
-| output noise at each corner, an estimate from `.noise` | `make record-noise` | 336 to 430 uV rms from 10 Hz to 100 MHz (transistors, extracted core) |
+| production search with clasp_sar over 200 seeded offsets, tt | `make record-trim` | worst residual 0.254 mV after trim, none above 0.8 mV, none at a rail (model fitted on the first revision, commit 2833250) |
+| supply rejection from 10 Hz to 100 MHz at each corner, beside the transistors | `make record-rejection` | model within 0.1 dB at DC and 1.7 dB at 1 MHz of the transistors, 4.9 dB at most (ss_cold, 1.3 MHz) |
+| output noise at each corner, an estimate from `.noise` | `make record-noise` | 299 to 424 uV rms from 10 Hz to 100 MHz at thr = 0.275 V (transistors, extracted core, tree of commit 0aad3a5) |
+| pair currents, summed input gm, unity-gain frequency and phase margin against `thr` from 0.2 to 0.8 V, each corner | `make record-handover` | midpoint 0.411 to 0.496 V, gm within -8.3 and +8.4 % of its value at 0.275 V, lowest unity-gain frequency 17.6 MHz and phase margin 55.7 deg (transistors, extracted core) |
 
 ## Trim logic
 

@@ -14,7 +14,7 @@ in the design-time bench resistor_noise (benches/blocks/resistor_noise.sp).
 
 | Corner | Density at 1 kHz (nV/rtHz) | Density at 1 MHz (nV/rtHz) | Integrated, 10 Hz to 100 MHz (uV rms) |
 |---|---|---|---|
-| tt | 507 | 45.6 | 372 |
-| ss_cold | 466 | 39.7 | 336 |
-| ss_hot | 607 | 57.0 | 400 |
-| ff_hot | 576 | 56.2 | 430 |
+| tt | 432 | 43.0 | 349 |
+| ss_cold | 382 | 35.9 | 299 |
+| ss_hot | 528 | 55.1 | 382 |
+| ff_hot | 513 | 55.4 | 424 |
