@@ -296,12 +296,30 @@ def section_model(run):
     return lines
 
 
-def record_table(path):
-    """The table lines of a recorded long run, as they stand in its record."""
-    lines = [line for line in Path(path).read_text().splitlines() if line.startswith("|")]
+def record_table(path, first=False):
+    """The table lines of a recorded long run, as they stand in its record; only its first table if first."""
+    lines, tables = [], 0
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("|"):
+            if not lines or not lines[-1]:
+                tables += 1
+            if first and tables > 1:
+                break
+            lines.append(line)
+        elif lines and lines[-1]:
+            lines.append("")
+    lines = [line for line in lines if line]
     if len(lines) < 3:
         raise DatasheetError(f"{path} holds no table")
     return lines
+
+
+def made_on(path):
+    """The tree that a record names in its 'Made by' line."""
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("Made by") and "on the tree of commit" in line:
+            return "commit " + line.split("on the tree of commit", 1)[1].split(". ", 1)[0].strip().rstrip(".")
+    raise DatasheetError(f"{path} names no commit in a 'Made by' line")
 
 
 def section_trim_record(record):
@@ -387,6 +405,9 @@ def write(run, core_run, out, plots):
         offsets="\n".join(section_offsets(samples)),
         model="\n".join(section_model(spec)),
         noise="\n".join(record_table(records / "noise.md")),
+        handover="\n".join(record_table(records / "handover.md", first=True)),
+        handover_made=made_on(records / "handover.md"),
+        trim_made=made_on(records / "trim.md"),
         trim_record="\n".join(section_trim_record(records / "trim.csv")),
         rejection="\n".join(section_rejection(records / "rejection.csv")),
         pending="\n".join(pending(ROOT / "signoff" / "pending")),
@@ -413,7 +434,7 @@ The source of each row is one of these:
 | RTL, Icarus | rtl/clasp_sar.sv in Icarus Verilog |
 | stock flow, OpenSTA | clasp_sar through the kit's stock OpenROAD flow, timed by OpenSTA on the routed design |
 
-Clasp-buffer is a unity-gain reference buffer for the 0.2 to 0.35 V threshold line of on-die droop
+Clasp-buffer is a unity-gain reference buffer for the 0.2 to 0.8 V threshold line of on-die droop
 detectors. It drives 10 pF parallel with 10 kOhm from a 1.08 to 1.32 V supply at -20 to 105 C, and
 its offset is trimmed in production by a signed 6-bit current DAC and a successive-approximation
 search (clasp_sar).
@@ -424,7 +445,7 @@ search (clasp_sar).
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V core supply and ground |
 | ibias | in | 10 uA bias current into the macro, pin at 0.48 V (ff_hot) to 0.78 V (ss_cold) |
-| thr | in | threshold, 0.2 to 0.35 V, a gate input with no DC current |
+| thr | in | threshold, 0.2 to 0.8 V, a gate input with no DC current |
 | sense | in | feedback sense, tied to the line at the load |
 | line | out | threshold line, 10 pF parallel with 10 kOhm |
 | trim, strobe | in | trim mode and latch clock, from clasp_sar |
@@ -455,11 +476,14 @@ pins for the tester to fuse.
 Verdict of `signoff run signoff/clasp.toml`: {verdict}. Worst value over the corners tt (1.2 V,
 27 C), ss_cold (1.08 V, -20 C, wcs passives), ss_hot (1.08 V, 105 C, wcs) and ff_hot (1.32 V,
 105 C, bcs), at thr = 0.2 and 0.35 V where the row says so, and over 30 fixed-seed mismatch samples
-at tt for the trim rows. The logic and flow rows run once, and signoff files them under tt.
+at tt for the trim rows. One trim code, found at 0.275 V, serves both input pairs; the second trim
+is not built. The logic and flow rows run once, and signoff files them under tt.
 
 {rows}
 
-The project's own rows, which guard the design's intent where the specification names no figure:
+The project's own rows, which guard the design's intent where the specification names no figure,
+and repeat the specification's rows at thr = 0.5, 0.65 and 0.8 V (the rows named wide), with the
+step from 0.2 to 0.8 V and back and the supply current at 0.8 V:
 
 {own_rows}
 
@@ -490,6 +514,16 @@ are taken after trim, with the code that clasp_sar found on the transistors.
 
 ![kick](plots/kick.png)
 
+## Hand-over between the input pairs
+
+The PMOS pair carries the tail at low thresholds and hands it to the NMOS pair as `thr` rises past
+`vsw`. From the hand-over record (doc/records/handover.md, `make record-handover`, transistors with
+the extracted core, {handover_made}):
+
+{handover}
+
+![hand-over](plots/handover.png)
+
 ## Model
 
 The Verilog-A model (model/clasp_buffer.va, reference in the model document) is fitted at each
@@ -502,8 +536,8 @@ meanings are in the model document).
 ## Trim search on the model
 
 The production search with clasp_sar on the Verilog-A model, fitted at tt, over seeded untrimmed
-offsets drawn from the transistors' spread (doc/records/trim.md, `make record-trim`). Every figure
-here comes from the model.
+offsets drawn from the transistors' spread (doc/records/trim.md, `make record-trim`, {trim_made}).
+Every figure here comes from the model.
 
 {trim_record}
 
@@ -539,8 +573,8 @@ Every item below stands in signoff/pending and is printed by CI.
 {pending}
 
 Not run at all: parasitic resistance of the core (the extraction is capacitance only), layouts of
-clasp_bias, clasp_trim and clasp_mode, mismatch samples at corners other than tt, the trim
-search on the model at corners other than tt, periodic noise, and the stock flow's LVS (it fails as
+clasp_bias, clasp_trim and clasp_mode, mismatch samples of the trim rows at corners other than
+tt, the trim search on the model at corners other than tt, periodic noise, and the stock flow's LVS (it fails as
 installed). The latch offset and the operating-point margins are design-time runs outside this
 sign-off (the operating-point and corner-crossing documents).
 """

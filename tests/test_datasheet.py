@@ -62,3 +62,21 @@ def test_rejection_table_needs_a_point_at_one_megahertz(tmp_path):
     path.write_text("corner,frequency_hz,transistors_db,model_db\n" + "\n".join(rows) + "\n")
     with pytest.raises(DatasheetError):
         datasheet.section_rejection(path)
+
+
+def test_record_table_keeps_only_the_first_table_when_asked(tmp_path):
+    record = tmp_path / "record.md"
+    record.write_text("# r\n\n| a | b |\n|---|---|\n| 1 | 2 |\n\ntext\n\n| c |\n|---|\n| 3 |\n")
+    assert datasheet.record_table(record, first=True) == ["| a | b |", "|---|---|", "| 1 | 2 |"]
+    assert len(datasheet.record_table(record)) == 6
+
+
+def test_record_without_a_commit_fails(tmp_path):
+    record = tmp_path / "record.md"
+    record.write_text("Made by `make x` on a tree.\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.made_on(record)
+    record.write_text("Made by `make x`, on the tree of commit abc1234 with uncommitted changes.\n")
+    assert datasheet.made_on(record) == "commit abc1234 with uncommitted changes"
+    record.write_text("Made by `make x`, on the tree of commit abc1234. The run took 21 min.\n")
+    assert datasheet.made_on(record) == "commit abc1234"
