@@ -3,8 +3,9 @@ Design review
 
 The plan was broken by concrete cases before any circuit was designed, and again by a second
 reading of the plan and the specification. The table keeps each case that held, its severity, the
-fix, and the run or row that now covers it. Status is that of ``make check`` at commit 3d81cde,
-which runs ``signoff run`` on signoff/clasp_core.toml and signoff/clasp.toml. There every row
+fix, and the run or row that now covers it. Status is that of ``make check`` in .ci/run on a fresh
+clone at commit 680f36d, which runs ``signoff run`` on signoff/clasp_core.toml and
+signoff/clasp.toml. There every row
 simulates clasp_core as its extracted layout (capacitance only) and clasp_bias, clasp_trim and
 clasp_mode as schematics, at the four corners. Rows that name another run take their status from
 it.
@@ -178,7 +179,8 @@ it.
      - high
      - Every target that simulates the buffer builds what it reads (layout, logic, model), and
        .ci/run runs ``make macro`` on its clean clone before ``make check``.
-     - .ci/run on a fresh clone, which fails when ``make macro`` fails. Met in the final CI run.
+     - .ci/run on a fresh clone, which fails when ``make macro`` fails. Met: .ci/run on a fresh
+       clone at commit 680f36d ran ``make macro`` and then ``make check`` and passed.
    * - D2
      - With ten mismatch samples the DC supply rejection of the extracted core falls to 66.7 dB
        at ss_hot and 0.35 V, against the stretch row's 70 dB.
@@ -244,4 +246,5 @@ it.
      - The supply current at 0.8 V is about 0.49 mA against the plan's 0.45 mA.
      - low
      - 0.50 mA budgeted.
-     - Row supply_current_wide (at most 0.7 mA at tt and 0.8 V).
+     - Row supply_current_wide (at most 0.7 mA at tt and 0.8 V): 0.508 mA in .ci/run at commit
+       680f36d.

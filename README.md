@@ -53,76 +53,107 @@ gain above 73 dB.
 
 ## Results
 
-Every figure below comes from one run of `make check` (by .ci/run on a fresh clone) at commit
-2833250, which runs `signoff run` on signoff/clasp_core.toml and signoff/clasp.toml. In both, clasp_core is its drawn layout,
-extracted by Magic (capacitance only), while clasp_bias, clasp_trim and clasp_mode are the
-schematics in spice/ with estimated wire loads. signoff prints such rows as met "on the schematic",
-because not every block of the netlist is drawn. The corners are tt (1.2 V, 27 C), ss_cold
-(1.08 V, -20 C, wcs passives), ss_hot (1.08 V, 105 C, wcs) and ff_hot (1.32 V, 105 C, bcs), with
-thr = 0.2 and 0.35 V where the row says so. The worst value over the corners is given. The
-datasheet (doc/datasheet.md) is generated from the same run and gives every row with its source.
+Every figure below comes from one run of .ci/run on a fresh clone at commit 680f36d, which runs
+`make macro` and then `make check`; `make check` runs `signoff run` on signoff/clasp_core.toml and
+signoff/clasp.toml. In both, clasp_core is its drawn layout, extracted by Magic (capacitance
+only), while clasp_bias, clasp_trim and clasp_mode are the schematics in spice/ with estimated wire
+loads. signoff prints such rows as met "on the schematic", because not every block of the netlist
+is drawn. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives), ss_hot (1.08 V,
+105 C, wcs) and ff_hot (1.32 V, 105 C, bcs). The specification's rows run at thr = 0.2 and 0.35 V
+where the row says so; the project's rows named "thresholds across the hand-over" repeat them at
+0.5, 0.65 and 0.8 V, with the step from 0.2 to 0.8 V and back and the supply current at 0.8 V. The
+worst value over the corners is given, or the range where the row has two limits. The datasheet
+(doc/datasheet.md) is generated from the same run and gives every row with its source.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| unity-gain bandwidth | at least 15 MHz | 17.8 MHz | ss_hot, 0.2 V | loop |
-| phase margin | at least 55 deg | 62.3 deg | ff_hot, 0.35 V | loop |
-| buffer-node pole over unity-gain frequency | at least 5 | 7.45 | ss_cold, 0.35 V | loop |
-| supply rejection at 1 MHz | at least 20 dB | 45.3 dB | ff_hot, 0.35 V | psrr |
-| supply rejection at DC (stretch) | at least 70 dB | 83.9 dB | ss_hot, 0.35 V | psrr |
-| settling to 0.1 %, rising | at most 200 ns | 82.7 ns | ss_hot | step |
-| settling to 0.1 %, falling | at most 200 ns | 94.6 ns | ss_hot | step |
-| recovery to 1 mV, kick into the line | at most 150 ns | 22.5 ns | ss_hot, 0.2 V | kick |
-| recovery to 1 mV, kick out of the line | at most 150 ns | 23.1 ns | ss_hot, 0.2 V | kick |
-| residual offset after trim, 27 C | at most 0.8 mV | 0.25 mV | tt, 30 samples | trim |
-| residual offset at -20 and 105 C after a 27 C trim (stretch) | at most 1.5 mV | 1.25 mV | tt, 30 samples | trim |
-| supply current | at most 0.7 mA | 0.39 mA | tt, 0.35 V | supply |
-| start-up after a 10 us ramp | at most 20 us | 0.008 us | ff_hot, 0.35 V | startup |
-| line error after trim, kicks and ripple (function_typical) | at most 3 mV | 0.25 mV | tt, 2 samples | macro |
-| line error after trim, kicks and ripple (function) | at most 3 mV | 0.35 mV | ff_hot, 2 samples | macro |
-| model unity-gain bandwidth against the transistors | at most 10 % | 0.35 % | ss_cold | model |
-| self-checking logic bench failures | 0 | 0 of 376240 checks over 4000 searches | once | sar_bench |
-| unknown outputs after reset | 0 | 0 in 25016 samples over 10 resets | once | sar_reset |
-| routing violations, stock flow | 0 | 0 | once | sar_flow |
-| setup slack, slow and fast, 5 % derate | at least 0 ns | 2998.8 ns (slow) | once | sar_flow |
-| hold slack, slow and fast, 5 % derate | at least 0 ns | 0.105 ns (fast) | once | sar_flow |
+| unity-gain bandwidth, 10 pF parallel with 10 kOhm | at least 15 MHz | 17.93 MHz | ss_hot thr = 0.2 | loop |
+| phase margin, 10 pF parallel with 10 kOhm | at least 55 deg | 58.72 deg | ff_hot thr = 0.35 | loop |
+| buffer-node pole over unity-gain frequency | at least 5 | 6.74 | ss_cold thr = 0.35 | loop |
+| supply rejection at 1 MHz | at least 20 dB | 44.02 dB | ff_hot thr = 0.35 | psrr |
+| supply rejection at DC, over ten mismatch samples | at least 70 dB | 49.94 dB (stretch, missed) | ss_cold thr = 0.35 sample 6 | psrr |
+| settling of a 0.2 to 0.35 V step to 0.1%, rising | at most 200 ns | 140.7 ns | ss_cold | step |
+| settling of a 0.35 to 0.2 V step to 0.1%, falling | at most 200 ns | 87.16 ns | ss_hot | step |
+| recovery to 1 mV after a 5 ns, 0.1 mA kick into the line | at most 150 ns | 22.20 ns | ss_hot thr = 0.2 | kick |
+| recovery to 1 mV after a 5 ns, 0.1 mA kick out of the line | at most 150 ns | 22.82 ns | ss_hot thr = 0.35 | kick |
+| residual offset after trim at 27 C, across 0.2 to 0.35 V | at most 0.8 mV | 0.344 mV | tt sample 12 | trim |
+| residual offset after a 27 C trim, at -20 C and 105 C | at most 1.5 mV | 1.21 mV | tt sample 27 | trim |
+| supply current | at most 0.7 mA | 0.441 mA | tt thr = 0.35 | supply |
+| time from the end of a 10 us supply ramp until the line stays within 1 mV | at most 20 us | 0 us | tt thr = 0.2 | startup |
+| line error after trim, through kicks and 10 mV supply ripple | at most 3 mV | 0.283 mV | tt sample 2 | macro |
+| line error after trim, through kicks and 10 mV supply ripple, every corner | at most 3 mV | 0.349 mV | ss_hot sample 1 | macro |
+| model unity-gain bandwidth against the transistors | at most 10 % | 0.672 % | tt | model |
+| self-checking bench failures | at most 0 | 0 | tt | sar_bench |
+| outputs unknown after reset, in Icarus | at most 0 | 0 | tt | sar_reset |
+| routing violations after the stock flow | at most 0 | 0 | tt | sar_flow |
+| setup slack at the slow corner with 5% derate | at least 0 ns | 2998.8 ns | tt | sar_flow |
+| hold slack at the slow corner with 5% derate | at least 0 ns | 0.323 ns | tt | sar_flow |
+| setup slack at the fast corner with 5% derate | at least 0 ns | 2999.4 ns | tt | sar_flow |
+| hold slack at the fast corner with 5% derate | at least 0 ns | 0.105 ns | tt | sar_flow |
 
 The project's own rows, from the same run:
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| DC loop gain (at 10 Hz) | at least 70 dB | 73.5 dB | ff_hot, 0.2 V | loop |
-| output NMOS current at rest | 120 to 180 uA | 143.9 to 148.0 uA | every corner | quiescent |
-| ready after the bias arrives 4 us after a 100 ns supply ramp | at most 20 us | 0.48 us | ff_hot, 0.35 V | startup_order |
-| ready after a 100 ns supply ramp 4 us after the bias | at most 20 us | 1.18 us | ff_hot, 0.35 V | startup_order |
-| supply current at rest after either start-up | 0.2 to 0.7 mA | 0.360 to 0.392 mA | every corner | startup_order |
-| mean trim step, codes -32 to +31 | 0.45 to 0.55 mV | 0.486 to 0.510 mV | tt, 30 samples | trim |
-| trim step at the major carry (-1 to 0) | 0.25 to 0.75 mV | 0.38 to 0.61 mV | tt, 30 samples | trim |
-| correction at code -32 and +31 | 15.75 mV within 10 % | -16.06 to -15.29, +15.32 to +16.09 mV | tt, 30 samples | trim |
-| macro search done, trimmed line error | done, at most 0.8 mV | done, -0.09 to +0.20 mV | every corner | macro |
+| loop gain at 10 Hz, 10 pF parallel with 10 kOhm | at least 70 dB | 74.77 dB | ff_hot thr = 0.2 | loop |
+| output nmos current at rest, from a transient | at least 120, at most 180 uA | 152.2 to 161.0 uA | every corner and threshold | quiescent |
+| mean trim step from code -32 to +31, closed loop at 27 C | at least 0.45, at most 0.55 mV | 0.469 to 0.502 mV | tt, every sample | trim |
+| trim step from code -1 to 0, the major carry, within half a step of 0.5 mV | at least 0.25, at most 0.75 mV | 0.333 to 0.612 mV | tt, every sample | trim |
+| correction at code -32, -15.75 mV within 10 % | at least -17.3, at most -14.2 mV | -15.75 to -14.72 mV | tt, every sample | trim |
+| correction at code +31, +15.75 mV within 10 % | at least 14.2, at most 17.3 mV | 14.84 to 15.84 mV | tt, every sample | trim |
+| the search finished in the macro run (done high) | at least 0.9 | 1 | tt sample 1 | macro |
+| line error after the search in the macro run, before ripple and kicks | at least -0.8, at most 0.8 mV | -0.202 to -0.199 mV | tt, every sample | macro |
+| time from a bias current arriving 4 us after a 100 ns supply ramp until the line stays within 1 mV | at most 20 us | 0.384 us | ff_hot thr = 0.35 | startup_order |
+| time from a 100 ns supply ramp 4 us after the bias current until the line stays within 1 mV | at most 20 us | 1.23 us | ff_hot thr = 0.35 | startup_order |
+| supply current at the end of the bias-late run, from the transient | at least 0.2, at most 0.7 mA | 0.4 to 0.448 mA | every corner and threshold | startup_order |
+| supply current at the end of the bias-first run, from the transient | at least 0.2, at most 0.7 mA | 0.4 to 0.448 mA | every corner and threshold | startup_order |
+| unity-gain bandwidth, 10 pF parallel with 10 kOhm, thresholds across the hand-over | at least 15 MHz | 17.73 MHz | ss_hot thr = 0.5 | loop |
+| phase margin, 10 pF parallel with 10 kOhm, thresholds across the hand-over | at least 55 deg | 55.66 deg | ff_hot thr = 0.5 | loop |
+| buffer-node pole over unity-gain frequency, thresholds across the hand-over | at least 5 | 6.59 | tt thr = 0.8 | loop |
+| loop gain at 10 Hz, thresholds across the hand-over | at least 70 dB | 70.48 dB | ss_hot thr = 0.8 | loop |
+| supply rejection at 1 MHz, thresholds across the hand-over | at least 20 dB | 44.26 dB | ff_hot thr = 0.5 | psrr |
+| recovery to 1 mV after a 5 ns, 0.1 mA kick into the line, thresholds across the hand-over | at most 150 ns | 22.23 ns | ss_hot thr = 0.5 | kick |
+| recovery to 1 mV after a 5 ns, 0.1 mA kick out of the line, thresholds across the hand-over | at most 150 ns | 22.76 ns | ss_hot thr = 0.5 | kick |
+| settling of a 0.2 to 0.8 V step to 0.1%, rising through the hand-over | at most 200 ns | 106.4 ns | ss_hot | step_wide |
+| settling of a 0.8 to 0.2 V step to 0.1%, falling through the hand-over | at most 200 ns | 88.98 ns | ff_hot | step_wide |
+| supply current at the top of the threshold range, where the load draws the most | at most 0.7 mA | 0.508 mA | tt thr = 0.8 | supply |
+| output nmos current at rest, from a transient, thresholds across the hand-over | at least 120, at most 180 uA | 139.9 to 158.1 uA | every corner and threshold | quiescent |
+| model unity-gain bandwidth against the transistors at thr = 0.8 V | at most 10 % | 5.16 % | ff_hot | model |
+| threshold at which the switch carries half of the pmos tail | at least 0.4, at most 0.5 V | 0.411 to 0.496 V | every corner | handover |
+| lowest input transconductance from 0.2 to 0.8 V, against its value at 0.275 V | at least -10 % | -8.29 % | ss_cold | handover |
+| highest input transconductance from 0.2 to 0.8 V, against its value at 0.275 V | at most 10 % | 8.37 % | ff_hot | handover |
+| share of the tail current in the other pair at 0.2 V (nmos) and at 0.8 V (pmos), the larger | at most 1 % | 0.79 % | ss_hot | handover |
 
-signoff/clasp_core.toml passes DRC (the kit's KLayout deck, one thread), LVS (Magic and netgen) and
-its locked row, the unity-gain bandwidth with the extracted core inside the whole buffer, at 17.8
-MHz worst (ss_hot, 0.2 V). The project's own measurement of the kit rules LU.b and the wide-metal
-spacing (`make kit-rules`) finds no violation on the core's GDS.
+signoff/clasp_core.toml passes DRC (the kit's KLayout deck, one thread), LVS (Magic and netgen, 60
+devices and 14 ports), extraction (832 fF of wiring) and its row, the unity-gain bandwidth with the
+extracted core inside the whole buffer, 17.9 MHz worst (ss_hot, 0.2 V). The core's area is
+11016 um2. The project's own measurement of the kit rules LU.b and the wide-metal spacing (`make
+kit-rules`) finds no violation on the core's GDS.
 
-Before trim the offset is -0.29 mV mean and 2.01 mV sigma (-3.8 to +3.5 mV) over the 30 samples of
-the trim bench at tt, and the search finds codes from -8 to +6. The residual offsets above are
-taken after trim, with the code that the search found on the transistors. During the search the
-supply current peaks at 0.70 to 0.87 mA (peak_idd_ma of the trim bench) while `gn` relaxes after
-each compare clock. The latch offset of clasp_mode alone is 0.02 mV mean and 3.28 mV sigma (-5.3 to +7.1 mV) over 20
-samples on the schematic (`signoff sim signoff/clasp.toml mode --corner tt --samples 20` at commit
-8a10ae0), 9.8 mV at 3 sigma, and the gain of the compare phase divides it.
+Before trim the offset is +0.10 mV mean and 2.28 mV sigma (-4.46 to +4.41 mV) over the 30 samples
+of the trim bench at tt, and the search finds codes from -10 to +9. One code, found at 0.275 V,
+serves both input pairs in this revision; the second trim, which gives the NMOS pair its own code,
+is not built (signoff/pending). The residual offsets above are taken after trim, with the code
+that the search found on the transistors. The latch offset of clasp_mode alone is 0.02 mV mean and
+3.28 mV sigma (-5.3 to +7.1 mV) over 20 samples on the schematic (`signoff sim signoff/clasp.toml
+mode --corner tt --samples 20` at commit 8a10ae0, first revision), 9.8 mV at 3 sigma, and the gain
+of the compare phase divides it.
 
-The four planted faults are caught in the same run: the compensation capacitor returned to `gp`
-(layout and schematic, phase margin 48.0 deg), the bias network's tail diode drawn with twice its
-units (unity-gain frequency 10.5 MHz at ss_hot, and in a separate run of the model bench on a
-patched copy the model's fitted one 14.2 MHz at tt against 23.4 MHz), the search register taking
-`cmp` half a clock early (76205 logic-bench failures), and the input pair's n-well tied to vdd in
-the layout (LVS). The verdicts are SIGNOFF PASS for clasp_core and for clasp. signoff/pending holds
-one listed design case and no row: at ff and 105 C (ff_hot and the crossings ff_hot_wcs and
-ff_hot_low) some devices of the fold stage keep less than the 50 mV of headroom that the
-architecture's Headroom section asks for while every row holds (doc/crossings.md).
-The whole .ci/run took 22 min 21 s on 8 cores, with the two long records of the model running beside it.
+The DC supply rejection, a stretch row that gates nothing, falls to 49.9 dB at ss_cold and 0.35 V
+over the ten mismatch samples. There the hand-over has begun, and because `vsw` follows the supply,
+the blend of the two pairs' offsets and the mismatch of the switch-current copies move with it
+(the psrr-mismatch failure note). At 0.2 V it is 65.6 dB or more.
+
+The five planted faults are caught in the same run: the compensation capacitor returned to `gp`
+(layout and schematic, phase margin 43.3 deg at ss_cold), the bias network's tail diode drawn with
+twice its units (unity-gain frequency 9.97 MHz at ss_hot), `vsw` taken from the wrong tap of its
+divider (hand-over midpoint 0.822 V at ff_hot), the search register taking `cmp` half a clock early
+(76205 logic-bench failures), and the input pair's n-well tied to vdd in the layout (LVS). The
+verdicts are SIGNOFF PASS for clasp_core and for clasp. The fresh clone had no ../shared beside it,
+so signoff's comparison of the locked files did not run there (it reports lock as not applicable);
+in the project's own checkout it passes. signoff/pending lists the design cases of headroom and of
+the corner crossings, the stretch rows and the parts of the second trim that are not built; no row
+of the specification is pending. The whole .ci/run took 39 min 53 s on 8 cores.
 
 ## Model and long records
 
@@ -130,8 +161,8 @@ The Verilog-A model (model/clasp_buffer.va, described in doc/model.rst) carries 
 loop gain with its two poles, the supply rejection at DC and its rise, the trim DAC with trim mode,
 clipping at the rails, the class-AB current limits and the decision latch. The model bench fits it
 at every corner from block runs of the transistors and runs the same loop deck on it. Its
-unity-gain frequency is within 0.35 % of the transistors' at every corner (model figures, same
-run). The records too long for CI run on the model and are committed in doc/records with the
+unity-gain frequency is within 0.67 % of the transistors' at every corner, and within 5.2 % of
+theirs at thr = 0.8 V, where the NMOS pair carries the tail (same run). The records too long for CI run on the model and are committed in doc/records with the
 command that made each:
 
 | Record | Target | Result |
