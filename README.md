@@ -152,8 +152,8 @@ divider (hand-over midpoint 0.822 V at ff_hot), the search register taking `cmp`
 verdicts are SIGNOFF PASS for clasp_core and for clasp. The fresh clone had no ../shared beside it,
 so signoff's comparison of the locked files did not run there (it reports lock as not applicable);
 in the project's own checkout it passes. signoff/pending lists the design cases of headroom and of
-the corner crossings, the stretch rows and the parts of the second trim that are not built; no row
-of the specification is pending. The whole .ci/run took 39 min 53 s on 8 cores.
+the corner crossings, the stretch row psrr_dc and the parts of the second trim that are not built;
+no row of the specification is pending. The whole .ci/run took 39 min 53 s on 8 cores.
 
 ## Model and long records
 

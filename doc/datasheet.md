@@ -276,7 +276,6 @@ Every item below stands in signoff/pending and is printed by CI.
 | handover_headroom | inside 0.4 to 0.8 V the nmos tail at ss_cold from 0.4 to 0.5 V and at ss_hot from 0.4 to 0.45 V (-9 to 48 mV), the gp-side folded cascode at ss_hot from 0.6 to 0.8 V (47 to 29 mV) and the output pmos at ss_hot and 0.8 V (37 mV) keep less than the 50 mV of the architecture's Headroom section (operating-point listing); every row holds there |
 | crossing_wide | the corner-crossing record at thr = 0.2, 0.5 and 0.8 V misses four figures beyond the four corners: phase_margin 52.0 deg at ff_cold_high and 0.5 V (the switch-node pole carries the input common mode near the unity-gain frequency; hand-over phase failure note), dc_gain 69.0 dB at ff_hot_low and 0.8 V (output pmos with 0.28 V across it), handover_midpoint 0.5006 V at ss_cold_high and handover_ends 1.39 % at ff_hot_low (vsw at three eighths of the supply puts the midpoint at 0.408 to 0.501 V over the supply range) |
 | psrr_dc_stretch | DC supply rejection over ten mismatch samples falls to 49.9 dB at ss_cold and thr = 0.35 V (56.6 dB at tt, 50.1 dB at ss_hot, 60.5 dB at ff_hot) against 70 dB: vsw follows the supply, so where the hand-over has begun the blend of the two pairs' offsets and the mismatch of the switch-current copies move with the supply (psrr-mismatch failure note); the larger booster devices and longer tail that reach 75 dB on the first revision's schematic are not drawn |
-| offset_trimmed_ends_stretch | offset after trim at both temperature ends stays above 1.5 mV on some samples; the worst figure is in the README's Results |
 | second_trim | clasp_trim for the nmos pair with its steering pairs on thr and vsw (copied share within 3 % of the pairs' split), constant dac references, and pins n5..n0 |
 | latch_wide_range | the trim latch in clasp_mode compares line with thr only over the first revision's range; 0.2 to 0.8 V with under 15 mV at 3 sigma is not built |
 | sar_two_codes | clasp_sar with the input pair, two code registers, code_p and code_n, and fuse_code_p and fuse_code_n under fuse_valid, with sar_bench, sar_reset and sar_flow on that logic |
