@@ -4,6 +4,7 @@ import json
 import subprocess
 import sys
 import tomllib
+from itertools import groupby
 from pathlib import Path
 
 import matplotlib
@@ -298,17 +299,9 @@ def section_model(run):
 
 def record_table(path, first=False):
     """The table lines of a recorded long run, as they stand in its record; only its first table if first."""
-    lines, tables = [], 0
-    for line in Path(path).read_text().splitlines():
-        if line.startswith("|"):
-            if not lines or not lines[-1]:
-                tables += 1
-            if first and tables > 1:
-                break
-            lines.append(line)
-        elif lines and lines[-1]:
-            lines.append("")
-    lines = [line for line in lines if line]
+    text = Path(path).read_text().splitlines()
+    tables = [list(block) for is_table, block in groupby(text, key=lambda line: line.startswith("|")) if is_table]
+    lines = [line for table in (tables[:1] if first else tables) for line in table]
     if len(lines) < 3:
         raise DatasheetError(f"{path} holds no table")
     return lines

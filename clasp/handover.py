@@ -21,6 +21,11 @@ def swept(vdd):
     return np.round(np.arange(THRESHOLDS[0], top + STEP / 2, STEP), 3)
 
 
+def in_range(rows):
+    """The rows of a sweep from 0.2 to 0.8 V, without those above the range."""
+    return rows[rows[:, 0] <= THRESHOLDS[-1] + 1e-9]
+
+
 def input_devices(found):
     """(pmos pair, nmos pair, switch) device paths, told apart by their gate nets and type."""
     pmos, nmos, switch = [], [], []
@@ -78,8 +83,7 @@ def figures(rows):
                            f"up to {rows[-1, 0]:.3f} V, with no midpoint")
     rising = np.maximum.accumulate(whole)
     midpoint = float(np.interp(0.5, rising, rows[:, 0]))
-    rows = rows[rows[:, 0] <= THRESHOLDS[-1] + 1e-9]
-    threshold, pmos, nmos, switch, gm = rows.T
+    threshold, pmos, nmos, switch, gm = in_range(rows).T
     share = nmos / (pmos + nmos)
     reference = float(np.interp(REFERENCE, threshold, gm))
     spread = (gm / reference - 1) * 100
@@ -97,8 +101,7 @@ def figures(rows):
 def run(folder):
     pmos, nmos, switch = input_devices(buffer_devices())
     rows = sweep(folder, pmos, nmos, switch, swept(float(os.environ["SIGNOFF_VDD"])))
-    in_range = rows[rows[:, 0] <= THRESHOLDS[-1] + 1e-9]
-    np.savetxt(folder / "handover.csv", in_range * [1, 1e6, 1e6, 1e6, 1e6], delimiter=",", fmt="%.5g",
+    np.savetxt(folder / "handover.csv", in_range(rows) * [1, 1e6, 1e6, 1e6, 1e6], delimiter=",", fmt="%.5g",
                header="thr_v,pmos_pair_ua,nmos_pair_ua,switch_ua,gm_us", comments="")
     return figures(rows)
 

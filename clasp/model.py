@@ -97,8 +97,9 @@ def static_deck(vdd):
                          f"let source_current = source_at + {low} / 10k", "print source_current"]
     lines += [f"dc vforce {THRESHOLD} {high} {step}", f"meas dc sink_at find i(vforce) at={high}",
               f"let sink_current = -sink_at - {high} / 10k", "print sink_current"]
-    # The forced copy shares the code pins. Left sinking at full current, it made the next
-    # operating point fail at ss_cold, so it goes back to the threshold for the trim table.
+    # The forced copy shares the code pins. The sweeps leave vforce at its netlist value, the
+    # threshold, and the alter keeps that plain; the operating point there comes before the trim
+    # table, as it did when a copy left sinking at full current made the next point fail at ss_cold.
     lines += [f"alter vforce dc={THRESHOLD}", "op"]
     for code in TABLE_CODES:
         lines += apply(code) + [f"let error_{code_name(code)} = v(line) - v(thr)", f"print error_{code_name(code)}"]

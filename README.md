@@ -62,8 +62,11 @@ is drawn. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives
 105 C, wcs) and ff_hot (1.32 V, 105 C, bcs). The specification's rows run at thr = 0.2 and 0.35 V
 where the row says so; the project's rows named "thresholds across the hand-over" repeat them at
 0.5, 0.65 and 0.8 V, with the step from 0.2 to 0.8 V and back and the supply current at 0.8 V. The
-worst value over the corners is given, or the range where the row has two limits. The datasheet
-(doc/datasheet.md) is generated from the same run and gives every row with its source.
+worst value over the corners is given, or the range where the row has two limits. The netlist is
+that transistor netlist for every row but these: the model rows compare the Verilog-A model,
+fitted from block runs of the same transistors, with them; sar_bench and sar_reset run
+rtl/clasp_sar.sv in Icarus; and sar_flow times clasp_sar routed by the stock OpenROAD flow. The
+datasheet (doc/datasheet.md) is generated from the same run and gives every row with its source.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
