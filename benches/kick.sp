@@ -8,7 +8,7 @@ ibias vdd ibias 10u
 rbias ibias 0 10meg
 vthr thr_src 0 {vthr}
 rthr thr_src thr 1k
-xdut vdd 0 ibias thr line line low low low low low low low low cmp clasp_buffer
+xdut vdd 0 ibias thr line line low low low low low low low low low low low low low low cmp clasp_buffer
 cload line 0 10p
 rload line 0 10k
 

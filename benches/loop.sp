@@ -10,7 +10,7 @@ ibias1 vdd ibias1 10u
 rbias1 ibias1 0 10meg
 vthr1 thr1_src 0 {vthr}
 rthr1 thr1_src thr1 1k
-x1 vdd 0 ibias1 thr1 sense1 line1 low low low low low low low low cmp1 clasp_buffer
+x1 vdd 0 ibias1 thr1 sense1 line1 low low low low low low low low low low low low low low cmp1 clasp_buffer
 vinject sense1 line1 dc 0 ac 1
 cload1 line1 0 10p
 rload1 line1 0 10k
@@ -23,9 +23,10 @@ ibias2 vdd ibias2 10u
 rbias2 ibias2 0 10meg
 vthr2 thr2_src 0 {vthr}
 rthr2 thr2_src thr2 1k
-xbias2 vdd 0 ibias2 vbn2 vcn2 vbp2 vcp2 irep2 itrim2 vsw2 clasp_bias
+xbias2 vdd 0 ibias2 vbn2 vcn2 vbp2 vcp2 irep2 itrim2 vsw2 itrim_n2 clasp_bias
 xcore2 vdd 0 inp2 inn2 line2 fold_a2 fold_b2 gp2 vbn2 vcn2 vbp2 vcp2 irep2 vsw2 clasp_core
-xtrim2 vdd 0 itrim2 fold_a2 fold_b2 low low low low low low low clasp_trim
+xtrim2 vdd 0 itrim2 fold_a2 fold_b2 low low low low low low low thr2 vsw2 clasp_trim
+xtrim_n2 vdd 0 itrim_n2 fold_a2 fold_b2 low low low low low low low vsw2 thr2 clasp_trim
 xmode2 vdd 0 thr2 sense2 line2 low low inp2 inn2 cmp2 clasp_mode
 cgp2 gp2 0 1
 rclose line2 sense2 1meg

@@ -11,7 +11,7 @@ ibias_late 0 bias_late pwl(0 0 5u 0 5.1u 10u)
 vsense_late bias_late ibias_late 0
 rbias_late ibias_late 0 10meg
 rthr_late thr_src thr_late 1k
-xlate vdd_late 0 ibias_late thr_late line_late line_late low low low low low low low low cmp_late clasp_buffer
+xlate vdd_late 0 ibias_late thr_late line_late line_late low low low low low low low low low low low low low low cmp_late clasp_buffer
 cload_late line_late 0 10p
 rload_late line_late 0 10k
 
@@ -21,7 +21,7 @@ ibias_first 0 bias_first pwl(0 0 1u 0 1.1u 10u)
 vsense_first bias_first ibias_first 0
 rbias_first ibias_first 0 10meg
 rthr_first thr_src thr_first 1k
-xfirst vdd_first 0 ibias_first thr_first line_first line_first low low low low low low low low cmp_first clasp_buffer
+xfirst vdd_first 0 ibias_first thr_first line_first line_first low low low low low low low low low low low low low low cmp_first clasp_buffer
 cload_first line_first 0 10p
 rload_first line_first 0 10k
 

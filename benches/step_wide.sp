@@ -8,7 +8,7 @@ ibias vdd ibias 10u
 rbias ibias 0 10meg
 vthr thr_src 0 pwl(0 0.2 2u 0.2 2.001u 0.8 4u 0.8 4.001u 0.2)
 rthr thr_src thr 1k
-xdut vdd 0 ibias thr line line low low low low low low low low cmp clasp_buffer
+xdut vdd 0 ibias thr line line low low low low low low low low low low low low low low cmp clasp_buffer
 cload line 0 10p
 rload line 0 10k
 

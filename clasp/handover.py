@@ -30,6 +30,9 @@ def input_devices(found):
     """(pmos pair, nmos pair, switch) device paths, told apart by their gate nets and type."""
     pmos, nmos, switch = [], [], []
     for path, nets, model in found:
+        # the dacs' steering pairs share the switch's gate and lie outside the core
+        if ".xcore." not in path:
+            continue
         gate = nets[1].rsplit("/", 1)[-1]
         if model == "sg13_lv_pmos" and gate in ("inp", "inn") and nets[0] != nets[2]:
             pmos.append(path)
@@ -42,6 +45,19 @@ def input_devices(found):
     return pmos, nmos, switch
 
 
+def steering_devices(found):
+    """Pass and dump devices of the pmos pair's dac and of the nmos pair's dac, each as a list of paths."""
+    groups = {}
+    for path, nets, model in found:
+        parts = path.split(".")
+        if len(parts) >= 3 and parts[-2] in ("xtrim", "xtrim_n") and parts[-1][:-2] in ("xpass", "xdump"):
+            groups.setdefault((parts[-2], parts[-1][:-2]), []).append(path)
+    order = [("xtrim", "xpass"), ("xtrim", "xdump"), ("xtrim_n", "xpass"), ("xtrim_n", "xdump")]
+    if any(len(groups.get(key, [])) != 2 for key in order):
+        raise MeasureError(f"steering pairs not found: {sorted((key, len(value)) for key, value in groups.items())}")
+    return [groups[key] for key in order]
+
+
 def deck(groups, thresholds):
     # one dc sweep, each point starting from the last, converges where separate operating points do not
     saves = " ".join(f"@n.{path}.n{model}[ids] @n.{path}.n{model}[gm]" for path, model in groups)
@@ -51,10 +67,12 @@ def deck(groups, thresholds):
     return "\n".join(lines) + "\n"
 
 
-def sweep(folder, pmos, nmos, switch, thresholds):
-    """Per threshold: pmos pair current, nmos pair current, switch current and the mean gm of a device of each pair, summed."""
+def sweep(folder, pmos, nmos, switch, steering, thresholds):
+    """Per threshold: pmos pair current, nmos pair current, switch current, the mean gm of a device of each
+    pair, summed, and the pass and dump currents of the pmos pair's dac and of the nmos pair's dac."""
+    steered = [path for group in steering for path in group]
     groups = [(path, "sg13_lv_pmos") for path in pmos] + [(path, "sg13_lv_nmos") for path in nmos] + \
-             [(path, "sg13_lv_pmos") for path in switch]
+             [(path, "sg13_lv_pmos") for path in switch] + [(path, "sg13_lv_pmos") for path in steered]
     simulate(folder, "handover", deck(groups, thresholds))
     data = read(folder / "handover_sweep.txt", 1 + 2 * len(groups))
     if len(data) != len(thresholds) or not np.allclose(data[:, 0], thresholds, atol=1e-6):
@@ -62,12 +80,14 @@ def sweep(folder, pmos, nmos, switch, thresholds):
     current = np.abs(data[:, 1::2])
     gm = data[:, 2::2]
     first_nmos, first_switch = len(pmos), len(pmos) + len(nmos)
+    first_steered = first_switch + len(switch)
     return np.column_stack([
         data[:, 0],
         current[:, :first_nmos].sum(axis=1),
         current[:, first_nmos:first_switch].sum(axis=1),
-        current[:, first_switch:].sum(axis=1),
+        current[:, first_switch:first_steered].sum(axis=1),
         gm[:, :first_nmos].sum(axis=1) / 2 + gm[:, first_nmos:first_switch].sum(axis=1) / 2,
+        *(current[:, first_steered + 2 * index:first_steered + 2 * index + 2].sum(axis=1) for index in range(4)),
     ])
 
 
@@ -98,12 +118,31 @@ def figures(rows):
     }
 
 
+def steering_figures(rows):
+    """The largest gap, over 0.2 to 0.8 V, between each dac's passed share and its own pair's share of the tail."""
+    threshold, pmos, nmos, switch, gm, pmos_pass, pmos_dump, nmos_pass, nmos_dump = in_range(rows).T
+    if np.any(pmos_pass + pmos_dump <= 0) or np.any(nmos_pass + nmos_dump <= 0) or np.any(pmos + switch <= 0):
+        raise MeasureError("handover: a threshold with no dac or tail current")
+    pair_share = pmos / (pmos + switch)
+    pmos_gap = pmos_pass / (pmos_pass + pmos_dump) - pair_share
+    nmos_gap = nmos_pass / (nmos_pass + nmos_dump) - (1 - pair_share)
+    return {
+        "pmos_dac_share_error_pct": float(np.abs(pmos_gap).max() * 100),
+        "nmos_dac_share_error_pct": float(np.abs(nmos_gap).max() * 100),
+        "dac_share_error_pct": float(max(np.abs(pmos_gap).max(), np.abs(nmos_gap).max()) * 100),
+    }
+
+
 def run(folder):
-    pmos, nmos, switch = input_devices(buffer_devices())
-    rows = sweep(folder, pmos, nmos, switch, swept(float(os.environ["SIGNOFF_VDD"])))
-    np.savetxt(folder / "handover.csv", in_range(rows) * [1, 1e6, 1e6, 1e6, 1e6], delimiter=",", fmt="%.5g",
+    found = buffer_devices()
+    pmos, nmos, switch = input_devices(found)
+    rows = sweep(folder, pmos, nmos, switch, steering_devices(found), swept(float(os.environ["SIGNOFF_VDD"])))
+    np.savetxt(folder / "handover.csv", in_range(rows)[:, :5] * [1, 1e6, 1e6, 1e6, 1e6], delimiter=",", fmt="%.5g",
                header="thr_v,pmos_pair_ua,nmos_pair_ua,switch_ua,gm_us", comments="")
-    return figures(rows)
+    np.savetxt(folder / "steering.csv", in_range(rows)[:, [0, 5, 6, 7, 8]] * [1, 1e9, 1e9, 1e9, 1e9], delimiter=",",
+               fmt="%.5g", header="thr_v,pmos_dac_pass_na,pmos_dac_dump_na,nmos_dac_pass_na,nmos_dac_dump_na",
+               comments="")
+    return {**figures(rows[:, :5]), **steering_figures(rows)}
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ from clasp.waves import print_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["clasp_buffer"]
-DIGITAL = ["trim", "strobe", "c5", "c4", "c3", "c2", "c1", "c0"]
+DIGITAL = ["trim", "strobe", "c5", "c4", "c3", "c2", "c1", "c0", "n5", "n4", "n3", "n2", "n1", "n0"]
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 

@@ -1,4 +1,4 @@
-.subckt clasp_bias vdd vss ibias vbn vcn vbp vcp irep itrim vsw
+.subckt clasp_bias vdd vss ibias vbn vcn vbp vcp irep itrim vsw itrim_n
 
 * reference stack
 * The nmos cascode gates take ibias, one cascode vgs above the reference gate, so every
@@ -38,6 +38,10 @@ XMrep_casc irep ibias rep_x vss sg13_lv_nmos w=2u l=0.5u m=7 ; as the reference 
 XMtr_sink tr_x ref vss vss sg13_lv_nmos w=3u l=6u m=2 ; 2.86 uA in two reference units, a 0.5 mV step with gm1 near 178 uS
 XMtr_casc itrim ibias tr_x vss sg13_lv_nmos w=2u l=0.5u m=2 ; two cascode units
 
+* nmos pair's trim reference, the same again for the second dac
+XMtrn_sink trn_x ref vss vss sg13_lv_nmos w=3u l=6u m=2 ; as the pmos pair's
+XMtrn_casc itrim_n ibias trn_x vss sg13_lv_nmos w=2u l=0.5u m=2 ; as the pmos pair's
+
 * hand-over reference
 * vsw is three eighths of vdd, so the hand-over sits near 0.4 V at 1.08 V, where the tail has the
 * least room, and near 0.5 V at 1.32 V. Eight equal rhigh units keep the ratio through every corner.
@@ -58,6 +62,7 @@ Xwire_vcn vcn vss cparasitic c=20f
 Xwire_vcp vcp vss cparasitic c=20f
 Xwire_irep irep vss cparasitic c=20f
 Xwire_itrim itrim vss cparasitic c=20f
+Xwire_itrim_n itrim_n vss cparasitic c=20f
 Xwire_ibias ibias vss cparasitic c=20f
 Xwire_vsw vsw vss cparasitic c=20f
 .ends clasp_bias

@@ -1,14 +1,7 @@
-.subckt clasp_trim vdd vss itrim fold_a fold_b trim c0 c1 c2 c3 c4 c5
+.subckt clasp_trim vdd vss itrim fold_a fold_b trim c0 c1 c2 c3 c4 c5 steer dump
 
 * reference diode
 XMR itrim itrim vdd vdd sg13_lv_pmos w=0.8u l=24u m=64 ; 64 units, sets the unit at itrim/64
-
-* cascode bias
-* vcasc hangs from vdd through a long pmos diode, so the unit drains sit about 0.25 v below vdd at every corner.
-XMB bias_n itrim vdd vdd sg13_lv_pmos w=0.8u l=24u m=2 ; two units, well above leakage at 105 c
-XNB bias_n bias_n vss vss sg13_lv_nmos w=0.5u l=4u ; long, weak inversion mirror
-XNC vcasc bias_n vss vss sg13_lv_nmos w=0.5u l=4u ; same as its diode
-XMD vcasc vcasc vdd vdd sg13_lv_pmos w=0.3u l=30u ; vsg about 0.25 v above the cascode vsg
 
 * complements
 XPI0 c0_n c0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum, loads two gates
@@ -55,9 +48,16 @@ XSB5 sum_b c5_n d5 vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum, drop under 20 mv a
 XSTB sum_b trim_n dt vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum
 XSTD vss trim dt vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum
 
-* side cascodes
-XCA fold_a vcasc sum_a sum_a sg13_lv_pmos w=2u l=0.5u ; about 2 ff of drain on fold_a, own well for a low vsg
-XCB fold_b vcasc sum_b sum_b sg13_lv_pmos w=2u l=0.5u ; about 2 ff of drain on fold_b, own well for a low vsg
+* share steering
+* Each side reaches its folding node through a pair that copies the input stage's split, so the
+* correction fades as its own input pair hands over. The pass gate takes the level that gives this
+* dac's pair its current (thr for the pmos pair, vsw for the nmos pair), the dump gate the other.
+* Wells sit on the sources, as the input pair's well sits on its tail, and the length is the pair's,
+* so both splits follow the same weak-inversion slope.
+XPASS_A fold_a steer sum_a sum_a sg13_lv_pmos w=8u l=0.5u ng=2 ; 1.4 uA at code 0, weak inversion like the input pair
+XDUMP_A vss dump sum_a sum_a sg13_lv_pmos w=8u l=0.5u ng=2 ; as XPASS_A
+XPASS_B fold_b steer sum_b sum_b sg13_lv_pmos w=8u l=0.5u ng=2 ; as XPASS_A
+XDUMP_B vss dump sum_b sum_b sg13_lv_pmos w=8u l=0.5u ng=2 ; as XPASS_A
 
 * estimated wire loads
 Xwire_sum_a sum_a vss cparasitic c=10f ; joins 32 switch drains

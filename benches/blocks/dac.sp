@@ -3,6 +3,7 @@ clasp_trim block bench: transfer, linearity and fold-node sensitivity
 .include ../../spice/clasp_trim.spice
 .param vdd=1.2
 .param vfold=0.2
+.param vsteer=0.2
 
 vsup vdd 0 {vdd}
 
@@ -11,7 +12,7 @@ vbias vdd_bias 0 {vdd}
 ibias vdd_bias ibias 10u
 rbias ibias 0 10meg
 virep irep 0 0
-xbias vdd_bias 0 ibias vbn vcn vbp vcp irep itrim vsw clasp_bias
+xbias vdd_bias 0 ibias vbn vcn vbp vcp irep itrim vsw itrim_n clasp_bias
 
 vfa fold_a 0 {vfold}
 vfb fold_b 0 {vfold}
@@ -23,7 +24,9 @@ vc3 c3 0 0
 vc4 c4 0 0
 vc5 c5 0 0
 
-xdut vdd 0 itrim fold_a fold_b trim c0 c1 c2 c3 c4 c5 clasp_trim
+* steer at the pmos pair's lowest threshold, where the whole current passes
+vsteer steer 0 {vsteer}
+xdut vdd 0 itrim fold_a fold_b trim c0 c1 c2 c3 c4 c5 steer vsw clasp_trim
 
 .control
 * keep results in the const plot, because every op opens a new plot and hides the vectors of the one before

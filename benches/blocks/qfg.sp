@@ -6,10 +6,11 @@ clasp_qfg block bench: replica drain level, output current and drain loop gain o
 vsupply vdd 0 {vdd}
 ibias vdd ibias 10u
 rbias ibias 0 10meg
-xbias vdd 0 ibias vbn vcn vbp vcp irep itrim clasp_bias
-* itrim into a plain load
+xbias vdd 0 ibias vbn vcn vbp vcp irep itrim vsw itrim_n clasp_bias
+* both trim references into plain loads
 vitrim itrim_src 0 0.3
 ritrim itrim_src itrim 10k
+ritrim_n itrim_src itrim_n 10k
 
 * gp held near its quiescent level; through cq it sets nothing at dc
 vgp gp 0 {vdd-0.55}
