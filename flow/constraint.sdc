@@ -2,7 +2,7 @@ current_design clasp_sar
 
 # the platform takes the period for ABC from this line, so it keeps the name clk_period
 set clk_period 10000
-set tester_inputs [get_ports {rst_n start fuse_code[*] fuse_valid}]
+set tester_inputs [get_ports {rst_n start pair fuse_code_p[*] fuse_code_n[*] fuse_valid}]
 
 # bench clock, 100 kHz
 create_clock -name clk -period $clk_period [get_ports clk]

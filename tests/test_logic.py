@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from clasp import logic
@@ -5,17 +7,17 @@ from clasp.measure import MeasureError
 
 NAMES = ["searches", "random_decisions", "checks", "failures"]
 POSITIVE = ["searches", "random_decisions", "checks"]
-PRINTED = """fail at 102.500 us: trial code in the second half clock (code x00010 trim 0 strobe 0 done 0)
+PRINTED = """fail at 102.500 us: trial code in the second half clock (code_p x00010 code_n 000000 trim 0 strobe 0 done 0)
 searches = 4000
-random_decisions = 1893
-checks = 376240
+random_decisions = 1974
+checks = 494545
 failures = 3
-benches/logic/sar_bench.sv:247: $finish called at 560007500000 (1ps)
+benches/logic/sar_bench.sv:311: $finish called at 560007500000 (1ps)
 """
 
 def test_counts_read_the_summary():
     assert logic.counts(PRINTED, NAMES, POSITIVE) == {
-        "searches": 4000, "random_decisions": 1893, "checks": 376240, "failures": 3}
+        "searches": 4000, "random_decisions": 1974, "checks": 494545, "failures": 3}
 
 
 def test_missing_line_fails():
@@ -84,3 +86,14 @@ def test_bench_without_summary_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(logic, "ROOT", tmp_path)
     with pytest.raises(MeasureError):
         logic.simulate("sar_reset", run)
+
+
+# d_cosim maps its input and output vectors onto the ports in declaration order
+def test_port_order_of_the_cosim_vectors():
+    header = (logic.ROOT / "rtl" / "clasp_sar.sv").read_text().split(");", 1)[0]
+    ports = re.findall(r"^\s*(input|output)\s+logic\s+(\[5:0\]\s+)?(\w+),?\s*$", header, re.M)
+    assert [(direction, bool(vector), name) for direction, vector, name in ports] == [
+        ("input", False, "clk"), ("input", False, "rst_n"), ("input", False, "start"), ("input", False, "pair"),
+        ("input", False, "cmp"), ("input", True, "fuse_code_p"), ("input", True, "fuse_code_n"),
+        ("input", False, "fuse_valid"), ("output", True, "code_p"), ("output", True, "code_n"),
+        ("output", False, "trim"), ("output", False, "strobe"), ("output", False, "done")]

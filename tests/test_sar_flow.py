@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -7,6 +8,7 @@ from clasp.measure import MeasureError
 from clasp.sar_flow import constraint_warnings, flow_variables, paths, route_violations, worst_slack
 
 CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def case(name):
@@ -105,6 +107,18 @@ def test_clean_check_setup_passes():
 def test_ports_without_delays_fail():
     with pytest.raises(MeasureError, match="input ports missing set_input_delay"):
         constraint_warnings(case("sar_check_setup_unconstrained.rpt"))
+
+
+# constraints
+
+def test_every_input_but_the_clock_has_a_delay():
+    rtl = (ROOT / "rtl" / "clasp_sar.sv").read_text()
+    inputs = set(re.findall(r"^\s*input\s+logic\s+(?:\[\d+:\d+\]\s+)?(\w+)", rtl, re.M))
+    sdc = (ROOT / "flow" / "constraint.sdc").read_text()
+    lists = re.findall(r"get_ports (?:\{([^}]*)\}|(\w+))", sdc)
+    named = {port.removesuffix("[*]") for braced, single in lists for port in (braced or single).split()}
+    assert len(inputs) == 8
+    assert inputs - {"clk"} <= named
 
 
 # flow
