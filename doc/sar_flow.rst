@@ -24,7 +24,7 @@ carries 20 fF.
    * - ``clk``
      - 10 us (100 kHz), uncertainty 0.2 ns setup and 0.05 ns hold
      - bench clock
-   * - ``rst_n``, ``start``, ``fuse_code``, ``fuse_valid``
+   * - ``rst_n``, ``start``, ``pair``, ``fuse_code_p``, ``fuse_code_n``, ``fuse_valid``
      - input delay 0 to 2 us after the rising edge
      - the tester moves its inputs early in the clock
    * - ``cmp``
@@ -55,7 +55,7 @@ Flow settings
      - hold is repaired with a margin at both corners in one session
    * - ``CORE_UTILIZATION``, ``PLACE_DENSITY``
      - 30 %, 0.6
-     - 118 cells after repair on a die of 104 um by 104 um
+     - 202 cells after repair on a die of 124 um by 124 um
    * - ``CTS_CLUSTER_SIZE``, ``CTS_BUF_DISTANCE``
      - 8, 100 um
      - the Liberty fanout limit of 8 holds on the clock tree too
@@ -96,21 +96,21 @@ report lacks the path groups ``clk`` or ``asynchronous`` or a slack that it can 
      - 0
      -
    * - ``setup_slack_slow_ns``
-     - 2998.79
+     - 2998.80
      - ``strobe_armed`` to ``strobe``
    * - ``hold_slack_slow_ns``
-     - 0.323
-     - ``fuse_code[4]`` to ``code[4]``
+     - 0.342
+     - ``fuse_code_p[0]`` to ``code_p[0]``
    * - ``setup_slack_fast_ns``
      - 2999.38
      - ``strobe_armed`` to ``strobe``
    * - ``hold_slack_fast_ns``
-     - 0.105
-     - ``fuse_code[4]`` to ``code[4]``
+     - 0.117
+     - ``fuse_code_p[0]`` to ``code_p[0]``
 
-These come from the sign-off run of ``make check`` at commit 2833250. A run of ``signoff sim
-signoff/clasp.toml sar_flow --corner tt`` on the logic before its unknown-decision fix took 70 s of
-wall time on two threads. The flow's own steps took 25 s of it, with detailed routing the longest at 11 s and
+These come from ``make flow`` on the logic with two code registers, at commit 89d469a. A run of
+``signoff sim signoff/clasp.toml sar_flow --corner tt`` on the logic before its unknown-decision fix
+took 70 s of wall time on two threads. The flow's own steps took 25 s of it, with detailed routing the longest at 11 s and
 global routing next at 5 s. Most of the rest is make reading the flow's variables at each step.
 
 Limits
