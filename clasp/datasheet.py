@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from clasp import measure, waves
+from clasp import measure, trim, waves
 from clasp.waves import printed
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,12 +28,24 @@ SOURCES = {
 }
 # offsets named by when they are taken
 OFFSETS = {
-    "offset_trimmed": "after trim",
-    "offset_trimmed_ends": "after a 27 C trim",
-    "function_typical": "after trim",
-    "function": "after trim",
-    "macro_trimmed_offset": "after trim",
+    "offset_trimmed": "after both trims",
+    "offset_trimmed_ends": "after both trims at 27 C",
+    "trim_residual_wide": "after both trims",
+    "function_typical": "after both trims",
+    "function": "after both trims",
+    "macro_trimmed_offset": "after both trims",
+    "macro_trimmed_offset_top": "after both trims",
 }
+
+# thresholds of the trim bench and the trim record, in mV
+LEVELS = [trim.millivolts(threshold) for threshold in trim.RESIDUAL_THRESHOLDS]
+NARROW = [trim.millivolts(threshold) for threshold in trim.THRESHOLDS]
+SAMPLE_FIGURES = ["code", "code_n", "offset_untrimmed_mv", "offset_untrimmed_wide_mv", "offset_mv", "offset_wide_mv",
+                  "offset_ends_mv", "settle_rise_ns", "settle_fall_ns",
+                  *(f"untrimmed_{level}_mv" for level in LEVELS), *(f"residual_{level}_mv" for level in LEVELS)]
+RECORD_COLUMNS = ["seed", "offset_mv", "offset_n_mv", "untrimmed_mv", "untrimmed_n_mv", "code", "code_n", "rail",
+                  *(f"residual_{level}_mv" for level in LEVELS)]
+RAILS = (-32, 31)
 
 
 class DatasheetError(ValueError):
@@ -80,6 +92,21 @@ def commit():
     except (OSError, subprocess.CalledProcessError):
         return "of a tree outside git"
     return f"at commit {head.stdout.strip()}"
+
+
+def row_named(name):
+    for row in rows(ROOT / "signoff" / "clasp.toml"):
+        if row["name"] == name:
+            return row
+    raise DatasheetError(f"signoff/clasp.toml has no row {name}")
+
+
+def trim_samples():
+    """The one sample count of every trim row."""
+    counts = {row.get("samples") for row in rows(ROOT / "signoff" / "clasp.toml") if row["figure"].startswith("trim.")}
+    if len(counts) != 1 or None in counts:
+        raise DatasheetError(f"the trim rows disagree on their samples: {sorted(map(str, counts))}")
+    return counts.pop()
 
 
 def source_of(figure):
@@ -159,31 +186,45 @@ def kick_plot(run, out):
     plt.close(plot)
 
 
-def trim_runs(run):
-    """Figures of each mismatch sample of the trim bench, in sample order."""
-    folders = sorted((run / "trim").glob("tt_sample_*"), key=lambda folder: int(folder.name.rsplit("_", 1)[1]))
-    if not folders:
-        raise DatasheetError(f"{run / 'trim'} holds no sample")
-    samples = [printed(folder / "command.log") for folder in folders]
-    for folder, values in zip(folders, samples):
-        if "offset_untrimmed_mv" not in values or "code" not in values:
-            raise DatasheetError(f"{folder / 'command.log'} has no untrimmed offset or code")
+def trim_runs(run, count):
+    """Figures of each mismatch sample of the trim bench, samples 1 to count in order."""
+    folders = {int(folder.name.rsplit("_", 1)[1]): folder for folder in (run / "trim").glob("tt_sample_*")}
+    if sorted(folders) != list(range(1, count + 1)):
+        raise DatasheetError(f"{run / 'trim'} holds samples {sorted(folders)}, not 1 to {count}")
+    samples = []
+    for number in range(1, count + 1):
+        log = folders[number] / "command.log"
+        values = printed(log)
+        missing = [name for name in SAMPLE_FIGURES if not np.isfinite(values.get(name, np.nan))]
+        if missing:
+            raise DatasheetError(f"{log} has no finite {', '.join(missing)}")
+        samples.append(values)
     return samples
 
 
-def offset_plot(samples, out):
-    untrimmed = [values["offset_untrimmed_mv"] for values in samples]
-    trimmed = [values["residual_275_mv"] for values in samples]
-    plot, axes = figure()
-    bins = np.arange(-6.0, 6.01, 0.5)
-    axes.hist(untrimmed, bins=bins, color="C0", alpha=0.7, label="before trim")
-    axes.hist(trimmed, bins=np.arange(-1.0, 1.01, 0.1), color="C2", alpha=0.8, label="after trim, thr = 0.275 V")
-    axes.set_xlabel("line offset (mV)")
-    axes.set_ylabel("samples")
-    axes.set_title(f"offset over {len(samples)} mismatch samples, tt, {NETLIST}", fontsize=9)
-    axes.legend(fontsize=7)
+def against_threshold(samples, kind):
+    """One row per sample of its untrimmed or residual line error (mV) at every threshold."""
+    return np.array([[values[f"{kind}_{level}_mv"] for level in LEVELS] for values in samples])
+
+
+def offset_plot(samples, limit, out):
+    thresholds = np.array(LEVELS) / 1000
+    plot, (before, after) = plt.subplots(1, 2, figsize=(7.0, 3.0), dpi=100, sharex=True)
+    for axes, kind in ((before, "untrimmed"), (after, "residual")):
+        for errors in against_threshold(samples, kind):
+            axes.plot(thresholds, errors, color="C0" if kind == "untrimmed" else "C2", lw=0.6, alpha=0.6)
+        axes.grid(True, alpha=0.3)
+        axes.set_xlabel("thr (V)")
+    for level in (-limit, limit):
+        after.axhline(level, color="C3", lw=0.8)
+    reach = max(1.25 * limit, 1.1 * np.max(np.abs(against_threshold(samples, "residual"))))
+    after.set_ylim(-reach, reach)
+    before.set_ylabel("line offset (mV)")
+    before.set_title("before trim", fontsize=9)
+    after.set_title(f"after both trims, limit {limit:g} mV", fontsize=9)
+    plot.suptitle(f"{len(samples)} mismatch samples, tt, 27 C, {NETLIST}", fontsize=9)
     plot.tight_layout()
-    plot.savefig(out / "offset_spread.png")
+    plot.savefig(out / "offset_thr.png")
     plt.close(plot)
 
 
@@ -218,17 +259,38 @@ def rejection_plot(record, out):
     plt.close(plot)
 
 
-def trim_record_plot(record, out):
-    table = read_record(record, ["seed", "code", "residual_200_mv", "residual_275_mv", "residual_350_mv"])
-    worst = [max((float(row[name]) for name in ("residual_200_mv", "residual_275_mv", "residual_350_mv")), key=abs)
-             for row in table]
+def trim_record(path):
+    """Columns of the long trim record as arrays, with every cell a number and no seed missing."""
+    table = read_record(path, RECORD_COLUMNS)
+    try:
+        columns = {name: np.array([float(row[name]) for row in table]) for name in RECORD_COLUMNS}
+    except (TypeError, ValueError) as error:
+        raise DatasheetError(f"{path} has a cell that is not a number: {error}") from None
+    if not np.all(np.isfinite(np.column_stack(list(columns.values())))):
+        raise DatasheetError(f"{path} has a cell that is not finite")
+    seeds = np.sort(columns["seed"])
+    if np.any(seeds != np.round(seeds)) or np.any(np.diff(seeds) != 1):
+        raise DatasheetError(f"{path} lacks a seed or repeats one between {seeds[0]:g} and {seeds[-1]:g}")
+    return columns
+
+
+def worst(columns, levels):
+    """Each seed's residual of largest magnitude over the given thresholds, with its sign."""
+    residual = np.column_stack([columns[f"residual_{level}_mv"] for level in levels])
+    return residual[np.arange(len(residual)), np.argmax(np.abs(residual), axis=1)]
+
+
+def trim_record_plot(record, limit, out):
+    columns = trim_record(record)
+    worst_wide = worst(columns, LEVELS)
+    edge = max(limit, np.max(np.abs(worst_wide))) + 0.05
     plot, axes = figure()
-    axes.hist(worst, bins=np.arange(-0.8, 0.81, 0.05), color="C2")
-    for limit in (-0.8, 0.8):
-        axes.axvline(limit, color="C3", lw=0.8)
-    axes.set_xlabel("residual after trim, worst of thr = 0.2, 0.275, 0.35 V (mV)")
+    axes.hist(worst_wide, bins=np.arange(-edge, edge + 0.01, 0.05), color="C2")
+    for level in (-limit, limit):
+        axes.axvline(level, color="C3", lw=0.8)
+    axes.set_xlabel("residual after both trims, worst over thr = 0.2 to 0.8 V (mV)")
     axes.set_ylabel("seeds")
-    axes.set_title(f"trim search on the model, {len(table)} seeds, tt", fontsize=9)
+    axes.set_title(f"both trim searches on the model, {len(worst_wide)} seeds, tt", fontsize=9)
     plot.tight_layout()
     plot.savefig(out / "trim_residual.png")
     plt.close(plot)
@@ -263,23 +325,59 @@ def section_checks(report):
     return lines
 
 
+def spread_cells(values, unit, digits=2, signed=True):
+    """Mean, sigma and range of the samples, as table cells."""
+    values = np.asarray(values, dtype=float)
+    sign = "+" if signed else ""
+    mean, sigma = format(values.mean(), f"{sign}.{digits}f"), format(values.std(ddof=1), f".{digits}f")
+    low, high = format(values.min(), f"{sign}.{digits}f"), format(values.max(), f"{sign}.{digits}f")
+    unit = f" {unit}" if unit else ""
+    return f"{mean}{unit} | {sigma}{unit} | {low} to {high}{unit}"
+
+
+def code_cells(codes):
+    codes = np.asarray(codes, dtype=float)
+    return f"{codes.mean():+.1f} | {codes.std(ddof=1):.1f} | {int(codes.min()):+d} to {int(codes.max()):+d}"
+
+
 def section_offsets(samples):
-    untrimmed = np.array([values["offset_untrimmed_mv"] for values in samples])
-    codes = np.array([values["code"] for values in samples])
-    residual = np.array([values["offset_mv"] for values in samples])
-    ends = np.array([values["offset_ends_mv"] for values in samples])
-    return [
-        "| Offset | When taken | Mean | Sigma | Range |",
-        "|---|---|---|---|---|",
-        f"| line offset at thr = 0.275 V, 27 C | before trim | {untrimmed.mean():+.2f} mV | {untrimmed.std(ddof=1):.2f} mV "
-        f"| {untrimmed.min():+.2f} to {untrimmed.max():+.2f} mV |",
-        f"| worst residual over thr = 0.2, 0.275, 0.35 V, 27 C | after trim | {residual.mean():.3f} mV | "
-        f"{residual.std(ddof=1):.3f} mV | {residual.min():.3f} to {residual.max():.3f} mV |",
-        f"| worst residual at -20 and 105 C, code found at 27 C | after trim | {ends.mean():.3f} mV | "
-        f"{ends.std(ddof=1):.3f} mV | {ends.min():.3f} to {ends.max():.3f} mV |",
-        "",
-        f"The search found codes from {int(codes.min()):+d} to {int(codes.max()):+d}.",
+    def figure_of(name):
+        return [values[name] for values in samples]
+
+    offsets = [
+        ("line offset at thr = 0.2 V, where the PMOS pair's code is searched", "before trim",
+         figure_of("untrimmed_200_mv"), True),
+        ("line offset at thr = 0.275 V", "before trim", figure_of("offset_untrimmed_mv"), True),
+        ("line offset at thr = 0.8 V, where the NMOS pair's code is searched", "before trim",
+         figure_of("untrimmed_800_mv"), True),
+        ("largest line offset over thr = 0.2 to 0.8 V", "before trim", figure_of("offset_untrimmed_wide_mv"), False),
+        ("worst residual over thr = 0.2, 0.275, 0.35 V", "after both trims", figure_of("offset_mv"), False),
+        ("worst residual over thr = 0.2 to 0.8 V in 0.05 V steps", "after both trims", figure_of("offset_wide_mv"),
+         False),
+        ("worst residual over thr = 0.2, 0.275, 0.35 V at -20 and 105 C", "after both trims at 27 C",
+         figure_of("offset_ends_mv"), False),
     ]
+    lines = ["| Offset | When taken | Mean | Sigma | Range |", "|---|---|---|---|---|"]
+    for about, when, values, signed in offsets:
+        digits = 2 if when == "before trim" else 3
+        lines.append(f"| {about} | {when} | {spread_cells(values, 'mV', digits, signed)} |")
+
+    codes, codes_n = figure_of("code"), figure_of("code_n")
+    rails = sum(code in RAILS or code_n in RAILS for code, code_n in zip(codes, codes_n))
+    lines += [
+        "",
+        "| Figure | Mean | Sigma | Range |",
+        "|---|---|---|---|",
+        f"| PMOS pair's code (c5..c0), searched at thr = 0.2 V | {code_cells(codes)} |",
+        f"| NMOS pair's code (n5..n0), searched at thr = 0.8 V | {code_cells(codes_n)} |",
+        f"| settling of the 0.2 to 0.8 V step to 0.1 %, rising, found codes applied "
+        f"| {spread_cells(figure_of('settle_rise_ns'), 'ns', 1, False)} |",
+        f"| settling of the 0.8 to 0.2 V step to 0.1 %, falling, found codes applied "
+        f"| {spread_cells(figure_of('settle_fall_ns'), 'ns', 1, False)} |",
+        "",
+        f"{rails} of the {len(samples)} samples ended a search at a rail (code -32 or +31).",
+    ]
+    return lines
 
 
 def section_model(run):
@@ -315,25 +413,33 @@ def made_on(path):
     raise DatasheetError(f"{path} names no commit in a 'Made by' line")
 
 
-def section_trim_record(record):
-    table = read_record(record, ["seed", "code", "rail", "untrimmed_mv", "residual_200_mv", "residual_275_mv",
-                                 "residual_350_mv"])
-    names = ("residual_200_mv", "residual_275_mv", "residual_350_mv")
-    worst = np.array([max((float(row[name]) for name in names), key=abs) for row in table])
-    untrimmed = np.array([float(row["untrimmed_mv"]) for row in table])
-    codes = [int(float(row["code"])) for row in table]
-    rails = sum(int(float(row["rail"])) for row in table)
-    misses = int(np.sum(np.abs(worst) > 0.8))
+def section_trim_record(record, limit):
+    columns = trim_record(record)
+    worst_wide, worst_narrow = worst(columns, LEVELS), worst(columns, NARROW)
+    misses = int(np.sum(np.abs(worst_wide) > limit))
+    rails = int(np.sum(columns["rail"]))
+
+    def mean_sigma(values, digits):
+        return f"{values.mean():+.{digits}f} mV, {values.std(ddof=1):.{digits}f} mV"
+
+    def codes(values):
+        return f"{int(values.min()):+d} to {int(values.max()):+d}"
+
     return [
         "| Figure | Value |",
         "|---|---|",
-        f"| seeds | {len(table)} |",
-        f"| untrimmed offset (before trim), mean and sigma | {untrimmed.mean():+.2f} mV, {untrimmed.std(ddof=1):.2f} mV |",
-        f"| residual after trim, worst of the three thresholds, mean and sigma | {worst.mean():+.3f} mV, {worst.std(ddof=1):.3f} mV |",
-        f"| largest residual after trim | {np.max(np.abs(worst)):.3f} mV |",
-        f"| seeds above the specification's 0.8 mV | {misses} |",
-        f"| codes found | {min(codes):+d} to {max(codes):+d} |",
-        f"| searches that ended at a rail (-32 or +31) | {rails} |",
+        f"| seeds | {len(worst_wide)} |",
+        f"| untrimmed offset of the PMOS pair (before trim), mean and sigma "
+        f"| {mean_sigma(columns['untrimmed_mv'], 2)} |",
+        f"| untrimmed offset of the NMOS pair (before trim), mean and sigma "
+        f"| {mean_sigma(columns['untrimmed_n_mv'], 2)} |",
+        f"| residual after both trims, worst over thr = 0.2 to 0.8 V, mean and sigma | {mean_sigma(worst_wide, 3)} |",
+        f"| largest residual after both trims, thr = 0.2 to 0.8 V | {np.max(np.abs(worst_wide)):.3f} mV |",
+        f"| largest residual after both trims, thr = 0.2, 0.275, 0.35 V | {np.max(np.abs(worst_narrow)):.3f} mV |",
+        f"| seeds above {limit:g} mV anywhere from 0.2 to 0.8 V | {misses} |",
+        f"| PMOS pair's codes found | {codes(columns['code'])} |",
+        f"| NMOS pair's codes found | {codes(columns['code_n'])} |",
+        f"| seeds with a search that ended at a rail (-32 or +31) | {rails} |",
     ]
 
 
@@ -373,16 +479,17 @@ def write(run, core_run, out, plots):
         raise DatasheetError(f"the sign-off runs are older than {', '.join(sorted(set(stale)))}; run make check first")
     spec = run / "spec"
     table = spec_table(spec / "table.md")
-    samples = trim_runs(spec)
+    samples = trim_runs(spec, trim_samples())
+    limit = row_named("trim_residual_wide")["max"]
 
     plots.mkdir(parents=True, exist_ok=True)
     loop_plot(spec, plots)
     step_plot(spec, plots)
     kick_plot(spec, plots)
-    offset_plot(samples, plots)
+    offset_plot(samples, limit, plots)
     records = ROOT / "doc" / "records"
     rejection_plot(records / "rejection.csv", plots)
-    trim_record_plot(records / "trim.csv", plots)
+    trim_record_plot(records / "trim.csv", limit, plots)
 
     own = rows(ROOT / "signoff" / "clasp.toml", included=False)
     locked = [row for row in rows(ROOT / "signoff" / "clasp.toml") if row not in own]
@@ -395,13 +502,14 @@ def write(run, core_run, out, plots):
         own_rows="\n".join(section_rows(own, table)),
         core_rows="\n".join(section_rows(rows(ROOT / "signoff" / "clasp_core.toml"), spec_table(core_run / "spec" / "table.md"))),
         checks="\n".join(section_checks(report) + section_checks(core_report)[2:]),
+        samples=len(samples),
         offsets="\n".join(section_offsets(samples)),
         model="\n".join(section_model(spec)),
         noise="\n".join(record_table(records / "noise.md")),
         handover="\n".join(record_table(records / "handover.md", first=True)),
         handover_made=made_on(records / "handover.md"),
         trim_made=made_on(records / "trim.md"),
-        trim_record="\n".join(section_trim_record(records / "trim.csv")),
+        trim_record="\n".join(section_trim_record(records / "trim.csv", limit)),
         rejection="\n".join(section_rejection(records / "rejection.csv")),
         pending="\n".join(pending(ROOT / "signoff" / "pending")),
     )
@@ -428,9 +536,10 @@ The source of each row is one of these:
 | stock flow, OpenSTA | clasp_sar through the kit's stock OpenROAD flow, timed by OpenSTA on the routed design |
 
 Clasp-buffer is a unity-gain reference buffer for the 0.2 to 0.8 V threshold line of on-die droop
-detectors. It drives 10 pF parallel with 10 kOhm from a 1.08 to 1.32 V supply at -20 to 105 C, and
-its offset is trimmed in production by a signed 6-bit current DAC and a successive-approximation
-search (clasp_sar).
+detectors. It drives 10 pF parallel with 10 kOhm from a 1.08 to 1.32 V supply at -20 to 105 C. Its
+input stage is a PMOS pair that hands its tail current to an NMOS pair as thr rises. Each pair's
+offset is trimmed in production by its own signed 6-bit current DAC, set by a
+successive-approximation search in clasp_sar.
 
 ## Pins
 
@@ -442,41 +551,59 @@ search (clasp_sar).
 | sense | in | feedback sense, tied to the line at the load |
 | line | out | threshold line, 10 pF parallel with 10 kOhm |
 | trim, strobe | in | trim mode and latch clock, from clasp_sar |
-| c5 .. c0 | in | trim code, two's complement, from clasp_sar |
+| c5 .. c0 | in | PMOS pair's trim code, two's complement, from code_p of clasp_sar |
+| n5 .. n0 | in | NMOS pair's trim code, two's complement, from code_n of clasp_sar |
 | cmp | out | latched decision, high when the line is above thr |
+
+Both codes use the same table, in which code -32 corrects by -15.75 mV, -1 by -0.25 mV,
+0 by +0.25 mV and +31 by +15.75 mV. The correction is (code + 0.5) x 0.5 mV at the input while
+the code's own pair carries the tail.
 
 | Port of clasp_sar | Direction | Function |
 |---|---|---|
 | clk, rst_n | in | 100 kHz bench clock and asynchronous reset |
 | start | in | begins a search |
+| pair | in | pair to search, taken with start: low for the PMOS code, high for the NMOS code |
 | cmp | in | latched decision from the macro |
-| fuse_code[5:0], fuse_valid | in | fused code |
-| code[5:0], trim, strobe, done | out | code to the DAC and to the pins, mode controls, search finished |
+| fuse_code_p[5:0], fuse_code_n[5:0], fuse_valid | in | fused codes of both pairs |
+| code_p[5:0], code_n[5:0] | out | codes to c5..c0 and n5..n0, and to the tester |
+| trim, strobe, done | out | mode controls, search finished |
 
 ## Operating modes
 
 | Mode | Controls | Behaviour |
 |---|---|---|
-| normal | trim low, strobe low | the loop is closed through sense, the line follows thr with the correction (code + 0.5) x 0.5 mV |
-| trim | clasp_sar running | settle clock with the trial code and the loop closed, then a compare clock with trim high, where inn moves to thr, the trim-only DAC unit shifts the compared level to code x 0.5 mV and the open-loop amplifier drives the line to a rail by the sign of its net offset; strobe fires the latch in the middle of the compare clock and the register takes cmp on the next rising edge |
-| fused code | fuse_valid high, no search running | clasp_sar drives fuse_code on code[5:0] in place of its register, and the macro is in normal mode |
+| normal | trim low, strobe low | the loop is closed through sense, and the line follows thr with the correction of each DAC in proportion to its own pair's share of the tail |
+| trim | clasp_sar running | settle clock with the trial code on the searched pair's pins and the loop closed, then a compare clock with trim high, where inn moves to thr, the trim-only DAC unit shifts the compared level to code x 0.5 mV and the open-loop amplifier drives the line to a rail by the sign of its net offset; strobe fires the latch in the middle of the compare clock and the register takes cmp on the next rising edge |
+| fused codes | fuse_valid high, no search running | clasp_sar drives fuse_code_p on code_p and fuse_code_n on code_n in place of its registers, and the macro is in normal mode |
 
-A search takes two clocks a bit and asserts done when the last bit is taken. The code stays on the
-pins for the tester to fuse.
+After reset both registers hold code 0. A search takes two clocks a bit and asserts done when the
+last bit is taken, and done stays high until the next start. The other pair's code stays on its
+pins through the search.
+
+## Trim procedure
+
+The PMOS pair's code is searched first, at thr = 0.2 V with pair low. The NMOS pair's code is then
+searched at thr = 0.8 V with pair high, while the PMOS code stays applied. At both thresholds the
+other pair carries under 1 % of the tail, so each search sees its own pair's offset. Each DAC
+reaches the folding nodes through steering pairs that copy the input stage's split, so each
+correction fades as its own pair hands over, and between the two thresholds the corrections blend
+as the offsets do. Both codes stay on the pins for the tester to fuse.
 
 ## Rows of the specification
 
 Verdict of `signoff run signoff/clasp.toml`: {verdict}. Worst value over the corners tt (1.2 V,
 27 C), ss_cold (1.08 V, -20 C, wcs passives), ss_hot (1.08 V, 105 C, wcs) and ff_hot (1.32 V,
 105 C, bcs), at thr = 0.2 and 0.35 V where the row says so, and over 30 fixed-seed mismatch samples
-at tt for the trim rows. One trim code, found at 0.275 V, serves both input pairs; the second trim
-is not built. The logic and flow rows run once, and signoff files them under tt.
+at tt for the trim rows. The trim rows carry both codes, each found by its own search. The logic
+and flow rows run once, and signoff files them under tt.
 
 {rows}
 
-The project's own rows, which guard the design's intent where the specification names no figure,
-and repeat the specification's rows at thr = 0.5, 0.65 and 0.8 V (the rows named wide), with the
-step from 0.2 to 0.8 V and back and the supply current at 0.8 V:
+The project's own rows guard the design's intent where the specification names no figure. They
+repeat the specification's rows at thr = 0.5, 0.65 and 0.8 V (the rows named wide), and add the
+step from 0.2 to 0.8 V and back with and without the found codes, the supply current at 0.8 V, the
+residual after both trims from 0.2 to 0.8 V, and the step and span of the NMOS pair's DAC:
 
 {own_rows}
 
@@ -491,13 +618,15 @@ Verdict of `signoff run signoff/clasp_core.toml` (the drawn core alone, DRC, LVS
 
 ## Offset before and after trim
 
-From the 30 mismatch samples of the trim bench at tt (transistors, extracted core). The untrimmed
-offset is the line error with the DAC at its centre (the mean of codes -1 and 0). The residuals
-are taken after trim, with the code that clasp_sar found on the transistors.
+From the {samples} mismatch samples of the trim bench at tt (transistors, extracted core). The
+untrimmed offset is the line error with both DACs at their centre (the mean of codes -1 and 0 on
+both). The residuals are taken after both trims, with the codes that clasp_sar found on the
+transistors, and at the temperature ends with the codes found at 27 C. The settling times are
+those of the step from 0.2 to 0.8 V and back with each sample's found codes applied.
 
 {offsets}
 
-![offset spread](plots/offset_spread.png)
+![offset against thr](plots/offset_thr.png)
 
 ## Loop, step and kick
 
@@ -528,9 +657,10 @@ meanings are in the model document).
 
 ## Trim search on the model
 
-The production search with clasp_sar on the Verilog-A model, fitted at tt, over seeded untrimmed
-offsets drawn from the transistors' spread (doc/records/trim.md, `make record-trim`, {trim_made}).
-Every figure here comes from the model.
+Both production searches with clasp_sar on the Verilog-A model, fitted at tt, over seeded untrimmed
+offsets of the two input pairs drawn from the transistors' spread (doc/records/trim.md, `make
+record-trim`, {trim_made}). The residual after both trims is taken at thr = 0.2 to 0.8 V in 0.05 V
+steps and at 0.275 V. Every figure here comes from the model.
 
 {trim_record}
 
