@@ -12,6 +12,8 @@ THRESHOLDS = [0.2, 0.275, 0.35]
 WIDE = [round(0.2 + 0.05 * step, 3) for step in range(13)]
 RESIDUAL_THRESHOLDS = sorted(set(THRESHOLDS) | set(WIDE))
 TABLE_CODES = [-32, -1, 0, 31]
+SWEEP_START = 0.2
+SWEEP_STEP = 0.025
 CLOCK_PERIOD = 10e-6
 
 # the two searches and their thresholds
@@ -96,7 +98,10 @@ def search_deck(vdd, model=None):
         ".control",
         *preload(model),
         "save v(line) v(thr) i(vsupply) v(done) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(n5) v(n4) v(n3) v(n2) v(n1) v(n0)",
-        f"tran 10n {SEARCH_END * period:.9g}",
+        # The step is bounded at 100 ns, not 10 ns: each edge of the clock, the logic and the pwl sources
+        # is a breakpoint, and between them the error control sets the step. Codes and fused-code
+        # errors came out the same at both bounds, in 42 % of the time.
+        f"tran 10n {SEARCH_END * period:.9g} 0 100n",
         f"meas tran line_low avg v(line) from={(FUSE_LOW_END - 0.5) * period:.9g} to={FUSE_LOW_END * period:.9g}",
         f"meas tran thr_low avg v(thr) from={(FUSE_LOW_END - 0.5) * period:.9g} to={FUSE_LOW_END * period:.9g}",
         f"meas tran line_high avg v(line) from={(FUSE_HIGH_END - 0.5) * period:.9g} to={FUSE_HIGH_END * period:.9g}",
@@ -124,13 +129,22 @@ def apply_codes(vdd, code, code_n):
 
 
 def static_deck(vdd, code, code_n, temperatures, model=None):
-    """Operating points of the same circuit with both codes on plain sources, at the given temperatures.
+    """DC sweeps of thr on the same circuit with both codes on plain sources, at the given temperatures.
 
     At the nominal temperature it also takes the untrimmed offset (the mean of codes -1 and 0 on both
-    dacs) at every threshold, and each dac's table of corrections at its own pair's threshold.
+    dacs) at every threshold, and each dac's table of corrections at its own pair's threshold. A sweep
+    starts each point from the last, so it takes a fraction of the time of separate operating points.
     """
     lines = ["* trim residual", circuit(f"vthr thr_src 0 {TABLE_PMOS}", model), *held_pins(), "", ".control",
              *preload(model)]
+
+    def sweep(labels, applied, applied_n, top):
+        # each printed value is taken at its index on the 25 mV grid of the sweep
+        steps = apply_codes(vdd, applied, applied_n) + [f"dc vthr {SWEEP_START} {top} {SWEEP_STEP}",
+                                                        "let error = v(line) - v(thr)"]
+        for label, threshold in labels:
+            steps += [f"let {label} = error[{round((threshold - SWEEP_START) / SWEEP_STEP)}]", f"print {label}"]
+        return steps
 
     def point(label, applied, applied_n, threshold):
         return apply_codes(vdd, applied, applied_n) + [
@@ -139,17 +153,16 @@ def static_deck(vdd, code, code_n, temperatures, model=None):
     for label, temperature in temperatures:
         lines.append(f"option temp={temperature}")
         if label == "nominal":
-            for threshold in RESIDUAL_THRESHOLDS:
-                name = millivolts(threshold)
-                lines += point(f"untrimmed_a_{name}", -1, -1, threshold) + point(f"untrimmed_b_{name}", 0, 0, threshold)
+            for name, applied in (("a", -1), ("b", 0)):
+                lines += sweep([(f"untrimmed_{name}_{millivolts(t)}", t) for t in RESIDUAL_THRESHOLDS],
+                               applied, applied, max(RESIDUAL_THRESHOLDS))
             for applied in TABLE_CODES:
                 lines += point(f"table_{code_name(applied)}", applied, 0, TABLE_PMOS)
                 lines += point(f"table_n_{code_name(applied)}", 0, applied, TABLE_NMOS)
             thresholds = RESIDUAL_THRESHOLDS
         else:
             thresholds = THRESHOLDS
-        for threshold in thresholds:
-            lines += point(f"residual_{label}_{millivolts(threshold)}", code, code_n, threshold)
+        lines += sweep([(f"residual_{label}_{millivolts(t)}", t) for t in thresholds], code, code_n, max(thresholds))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -3,8 +3,8 @@
 Clasp-buffer is a hard-macro reference buffer on IHP SG13G2 that holds the 0.2 to 0.8 V threshold
 line of a processor's droop detectors. It drives 10 pF parallel with 10 kOhm from the shared 1.08 to
 1.32 V core supply at -20 to 105 C, recovers from the comparators' charge kicks in both directions,
-and has its offset trimmed in production by a 6-bit current DAC and a successive-approximation
-search in SystemVerilog.
+and has its offset trimmed in production by a 6-bit current DAC for each of its two input pairs
+and a successive-approximation search in SystemVerilog.
 
 The amplifier is a folded cascode with a complementary input stage, whose output `gp` drives the
 output PMOS directly. A PMOS pair carries the tail current at low thresholds. A current switch
@@ -26,7 +26,7 @@ gain above 73 dB.
 ```
                 vdd
                  |
-   ibias --> clasp_bias --(vbn vcn vbp vcp irep itrim)--------------------+
+   ibias --> clasp_bias --(vbn vcn vbp vcp irep vsw itrim itrim_n)--------+
                                                                           |
    thr ---+--> clasp_mode --inp--> +-----------------------------+        |
           |        ^   --inn-->    | clasp_core                  |        |
@@ -35,9 +35,9 @@ gain above 73 dB.
           |        |      cmp <--  |  clasp_qfg   gn (Cq, Rq, replica)    |
           |        |               +-----^--------^----------------+      |
           |        |                     | fold_a | fold_b               |
-          |        |               clasp_trim (63 + 1 units) <-- itrim ---+
-          |        |                     ^ c5..c0, trim
-   clasp_sar (SystemVerilog) ------------+  code[5:0], trim, strobe, done
+          |        |          two clasp_trim (63 + 1 units each) <-- itrim, itrim_n
+          |        |                     ^ c5..c0, n5..n0, trim, steered by thr and vsw
+   clasp_sar (SystemVerilog) ------------+  code_p, code_n, trim, strobe, done
 ```
 
 ## Views
@@ -251,16 +251,19 @@ ihp-sg13g2 under $PDK_ROOT.
 | sense | in | feedback sense, tied to the line at the load |
 | line | out | threshold line, 10 pF parallel with 10 kOhm |
 | trim, strobe | in | trim mode (opens the loop and adds the half step) and latch clock, from clasp_sar |
-| c5 .. c0 | in | trim code, two's complement, from clasp_sar |
+| c5 .. c0 | in | trim code of the PMOS pair, two's complement, from clasp_sar |
+| n5 .. n0 | in | trim code of the NMOS pair, two's complement, the same table, from clasp_sar |
 | cmp | out | latched decision, high when the line is above thr |
 
 | Port of clasp_sar | Direction | Function |
 |---|---|---|
 | clk, rst_n | in | 100 kHz bench clock and asynchronous reset |
 | start | in | begins a search on a rising clock edge |
+| pair | in | the register that the search sets, taken with start: 0 the PMOS pair's code, 1 the NMOS pair's |
 | cmp | in | latched decision |
-| fuse_code[5:0], fuse_valid | in | fused code, which replaces the register while valid and no search runs |
-| code[5:0], trim, strobe, done | out | code to the DAC and to the pins, mode controls, search finished |
+| fuse_code_p[5:0], fuse_code_n[5:0], fuse_valid | in | fused codes, which replace both registers while valid and no search runs |
+| code_p[5:0], code_n[5:0] | out | codes to the DACs and to the pins (c5..c0 and n5..n0) |
+| trim, strobe, done | out | mode controls, search finished |
 
 ## Trim
 
@@ -270,6 +273,15 @@ compared level down by half a step, so the open-loop amplifier integrates its ne
 line. `strobe` rises in the middle of the compare clock and falls at the next rising edge, where the
 register takes `cmp`. A search starts on the rising edge that sees `start` and asserts `done` 12
 clocks later.
+
+Each input pair has its own DAC and code. Production runs two searches: the PMOS pair's code
+(`pair` low) at thr = 0.2 V, then the NMOS pair's code (`pair` high) at thr = 0.8 V with the PMOS
+code applied. At both thresholds the other pair carries under 1 % of the tail at every corner. Each
+DAC's two output currents reach the folding nodes through a steering pair that copies the input
+stage's split (gates at `thr` and `vsw`), so each correction fades as its own pair hands over and
+the blend of the two corrections follows the blend of the two offsets. Both DACs keep a constant
+reference, so the share settles with the folding nodes in nanoseconds rather than with the
+reference gates.
 
 | Code | Binary | Correction, normal mode | Compared level, trim mode |
 |---|---|---|---|
