@@ -158,3 +158,91 @@ def current_limits(source, sink):
     if source <= 0 or sink <= 0:
         raise MeasureError(f"current limits: source {source:g} A and sink {sink:g} A, not both positive")
     return {"isource": float(source), "isink": float(sink)}
+
+
+def pmos_share(threshold, midpoint, width):
+    """The pmos pair's share of the input gm at thr, 1 / (1 + exp((thr - midpoint) / width))."""
+    return 0.5 * (1 - np.tanh((np.asarray(threshold, dtype=float) - midpoint) / (2 * width)))
+
+
+def handover_share(threshold, gm_pmos, gm_nmos, points=9):
+    """Midpoint and width (V) of pmos_share, fitted to gm_pmos / (gm_pmos + gm_nmos) over a sweep of thr."""
+    threshold, gm_pmos, gm_nmos = (np.asarray(values, dtype=float) for values in (threshold, gm_pmos, gm_nmos))
+    if threshold.ndim != 1 or not threshold.shape == gm_pmos.shape == gm_nmos.shape:
+        raise MeasureError(f"hand-over: {threshold.shape} thresholds against {gm_pmos.shape} and {gm_nmos.shape} values")
+    if threshold.size < points:
+        raise MeasureError(f"hand-over: {threshold.size} points, under {points}")
+    if not all(np.all(np.isfinite(values)) for values in (threshold, gm_pmos, gm_nmos)):
+        raise MeasureError("hand-over: NaN or infinite value")
+    if np.any(np.diff(threshold) <= 0):
+        raise MeasureError("hand-over: thresholds must rise")
+    if np.any(gm_pmos < 0) or np.any(gm_nmos < 0) or np.any(gm_pmos + gm_nmos <= 0):
+        raise MeasureError("hand-over: a negative gm, or none at some threshold")
+
+    share = gm_pmos / (gm_pmos + gm_nmos)
+    if not (share[0] > 0.9 and share[-1] < 0.1):
+        raise MeasureError(f"hand-over: the pmos share goes from {share[0]:.3f} to {share[-1]:.3f},"
+                           " not from above 0.9 to below 0.1")
+
+    # start from the crossings of 0.9, 0.5 and 0.1 on the falling envelope
+    falling = np.minimum.accumulate(share)[::-1]
+    ordered = threshold[::-1]
+    crossing = {level: float(np.interp(level, falling, ordered)) for level in (0.1, 0.5, 0.9)}
+    start = [crossing[0.5], np.log(max(crossing[0.1] - crossing[0.9], 1e-3) / (2 * np.log(9)))]
+    result = least_squares(lambda x: pmos_share(threshold, x[0], np.exp(x[1])) - share, start, method="lm")
+    if not result.success or not np.all(np.isfinite(result.x)):
+        raise MeasureError(f"the hand-over fit did not converge: {result.message}")
+    midpoint, width = float(result.x[0]), float(np.exp(result.x[1]))
+    if not threshold[0] < midpoint < threshold[-1]:
+        raise MeasureError(f"hand-over: midpoint {midpoint:.3f} V outside the sweep")
+    return {"handover_mid": midpoint, "handover_width": width}
+
+
+def gm_ratio(gm_low, gm_high, share_low, share_high):
+    """gm of the nmos pair alone against the pmos pair alone, from the summed gm and the pmos share at two thresholds.
+
+    The model's loop gain is a0 (s + gm_ratio (1 - s)) with s the pmos share, so the ratio is the one that
+    gives the summed gm's change from the low threshold to the high one.
+    """
+    values = (gm_low, gm_high, share_low, share_high)
+    if not all(np.isfinite(value) for value in values):
+        raise MeasureError("gm ratio: not a number")
+    if gm_low <= 0 or gm_high <= 0:
+        raise MeasureError(f"gm ratio: summed gm {gm_low:g} and {gm_high:g} S, not both positive")
+    if not 0 <= share_high < 0.5 < share_low <= 1:
+        raise MeasureError(f"gm ratio: pmos share {share_low:.3f} and {share_high:.3f} do not span the hand-over")
+    change = gm_high / gm_low
+    ratio = (change * share_low - share_high) / ((1 - share_high) - change * (1 - share_low))
+    if not 0 < ratio < np.inf:
+        raise MeasureError(f"gm ratio: {ratio:g} from a change of {change:g}")
+    return float(ratio)
+
+
+def two_trim_tables(pmos_errors, nmos_errors, thresholds, gains, shares):
+    """Both offsets and both dacs' weights from a table of each pair's code, each at a threshold where that pair leads.
+
+    The pmos table holds the nmos code at 0 and the nmos table the pmos code at 0. thresholds, gains and
+    shares give, for the pmos table and then the nmos table, thr (V), the model's loop gain there and the
+    pmos pair's share of gm. Each table alone gives its pair's weights scaled by that pair's share, and an
+    offset that holds the other pair's offset and code-0 correction by the other share, so the weights are
+    scaled back and the two offsets solved together.
+    """
+    (share_low, share_high), (gain_low, gain_high) = shares, gains
+    if not (np.isfinite(share_low) and np.isfinite(share_high)):
+        raise MeasureError("trim tables: not a number for a share")
+    if not (share_low > 0.5 and share_high < 0.5):
+        raise MeasureError(f"trim tables: pmos share {share_low:.3f} at the pmos table and {share_high:.3f} at the"
+                           " nmos table, so a table's own pair does not lead")
+    pmos = trim_table(pmos_errors, gain_low, thresholds[0])
+    nmos = trim_table(nmos_errors, gain_high, thresholds[1])
+
+    lsb, msb = pmos["trim_lsb"] / share_low, pmos["trim_msb"] / share_low
+    lsb_n, msb_n = nmos["trim_lsb"] / (1 - share_high), nmos["trim_msb"] / (1 - share_high)
+    # the correction at code 0, the other pair's code during each table
+    zero, zero_n = -15.5 * lsb + 0.5 * msb, -15.5 * lsb_n + 0.5 * msb_n
+    vos, vos_n = np.linalg.solve([[share_low, 1 - share_low], [share_high, 1 - share_high]],
+                                 [pmos["vos"] + (1 - share_low) * zero_n, nmos["vos"] + share_high * zero])
+    return {
+        "vos": float(vos), "trim_lsb": float(lsb), "trim_msb": float(msb), "trim_half": float(lsb / 2),
+        "vos_n": float(vos_n), "trim_lsb_n": float(lsb_n), "trim_msb_n": float(msb_n), "trim_half_n": float(lsb_n / 2),
+    }

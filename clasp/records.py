@@ -18,9 +18,15 @@ PARAMETERS = [
     ("a0", "DC loop gain", "", 1),
     ("fp1", "dominant pole", "kHz", 1e-3),
     ("fp2", "non-dominant pole", "MHz", 1e-6),
-    ("vos", "offset at code -1/2", "mV", 1e3),
-    ("trim_lsb", "trim step, lower five bits", "mV", 1e3),
+    ("vos", "pmos pair's offset at code -1/2", "mV", 1e3),
+    ("trim_lsb", "pmos pair's trim step, lower five bits", "mV", 1e3),
     ("trim_msb", "weight of c5", "mV", 1e3),
+    ("vos_n", "nmos pair's offset at code -1/2", "mV", 1e3),
+    ("trim_lsb_n", "nmos pair's trim step, lower five bits", "mV", 1e3),
+    ("trim_msb_n", "weight of n5", "mV", 1e3),
+    ("handover_mid", "midpoint of the hand-over", "V", 1),
+    ("handover_width", "width of the hand-over", "mV", 1e3),
+    ("gm_ratio", "gm of the nmos pair against the pmos pair", "", 1),
     ("psrr_dc_db", "DC rejection", "dB", 1),
     ("psrr_rise", "rise of the input-referred coupling", "kHz", 1e-3),
     ("psrr_level", "level of the input-referred coupling", "kHz", 1e-3),
@@ -31,6 +37,9 @@ PARAMETERS = [
     ("isource", "source current, line 50 mV low", "mA", 1e3),
     ("isink", "sink current, line 50 mV high", "mA", 1e3),
 ]
+
+# ac runs of the model bench at each threshold: transistors, then the model
+REJECTION_RUNS = {model.THRESHOLD: ("transistors", "model"), model.TOP: ("transistors_top", "model_top")}
 
 
 def only(paths, what):
@@ -142,6 +151,18 @@ def trim_record(run, out, command):
     (out / "trim.md").write_text("\n".join(lines))
 
 
+def rejection_sweeps(folder, transistors, modelled):
+    """Frequency and the rejection (dB) of the transistors and of the model, from two ac runs of the model bench."""
+    frequency, response = model.responses(folder / transistors)[1]
+    model_frequency, model_response = model.responses(folder / modelled)[1]
+    if not np.allclose(frequency, model_frequency, rtol=1e-9):
+        raise MeasureError(f"{folder}: the sweep of {modelled} has other frequencies than that of {transistors}")
+    if frequency[0] > 10 * 1.001 or frequency[-1] < 100e6 / 1.001:
+        raise MeasureError(f"{folder}: the sweep of {transistors} runs {frequency[0]:g} to {frequency[-1]:g} Hz,"
+                           " not 10 Hz to 100 MHz")
+    return frequency, -20 * np.log10(np.abs(response)), -20 * np.log10(np.abs(model_response))
+
+
 def rejection_record(runs, out, command, per_decade=2):
     corners = {}
     seconds = []
@@ -150,56 +171,62 @@ def rejection_record(runs, out, command, per_decade=2):
         figures = printed(folder / "command.log")
         if "ugb_error_pct" not in figures:
             raise MeasureError(f"{folder}: the model bench printed no figures")
-        (_, transistors), (_, model_sweep) = model.responses(folder / "transistors"), model.responses(folder / "model")
-        frequency, response = transistors
-        if not np.allclose(frequency, model_sweep[0], rtol=1e-9):
-            raise MeasureError(f"{folder}: the model's sweep has other frequencies than the transistors'")
-        if frequency[0] > 10 * 1.001 or frequency[-1] < 100e6 / 1.001:
-            raise MeasureError(f"{folder}: the sweep runs {frequency[0]:g} to {frequency[-1]:g} Hz, not 10 Hz to 100 MHz")
-        corners[folder.name] = (figures, frequency, -20 * np.log10(np.abs(response)),
-                                -20 * np.log10(np.abs(model_sweep[1])))
-        seconds.append(60 * wall_minutes(folder, folder / "model" / "rejection.txt"))
+        sweeps = {threshold: rejection_sweeps(folder, *names) for threshold, names in REJECTION_RUNS.items()}
+        if not np.allclose(sweeps[model.THRESHOLD][0], sweeps[model.TOP][0], rtol=1e-9):
+            raise MeasureError(f"{folder}: the sweeps at {model.THRESHOLD} and {model.TOP} V have other frequencies")
+        corners[folder.name] = (figures, sweeps)
+        seconds.append(60 * wall_minutes(folder, folder / "model_top" / "rejection.txt"))
 
     lines = [
         "# Supply rejection of the model",
         "",
-        "The model's rejection from vdd to the line, from 10 Hz to 100 MHz at thr = 0.275 V into 10 pF"
-        " parallel with 10 kOhm, beside the transistors' at each corner of the macro. The model's"
-        " parameters at each corner were fitted from block runs of the transistors at that corner, in the"
-        " same run of the model bench, whose rejection deck also gives the transistors' column. The model"
-        " column is from the model, the transistor column from the schematic blocks with the extracted core.",
+        "The model's rejection from vdd to the line, from 10 Hz to 100 MHz at thr = 0.275 V, where the PMOS"
+        " pair carries the tail, and at thr = 0.8 V, where the NMOS pair carries it, into 10 pF parallel with"
+        " 10 kOhm, beside the transistors' at each corner of the macro. The model's parameters at each corner"
+        " were fitted from block runs of the transistors at that corner, in the same run of the model bench,"
+        " whose rejection decks also give the transistors' columns. The rejection parameters come from the"
+        " run at 0.275 V alone. The model columns are from the model, the transistor columns from the"
+        " schematic blocks with the extracted core.",
         "",
         f"Made by `{command}`, which runs `signoff sim signoff/clasp.toml model --corner CORNER -j 1`"
         f" at {', '.join(corners)} and then `python3 -m clasp.records rejection`, on the tree of commit"
-        f" {revision()}. The longest of these runs took {max(seconds):.0f} s. rejection.csv holds four"
-        " points a decade.",
+        f" {revision()}. The longest of these runs took {max(seconds):.0f} s. rejection.csv (0.275 V) and"
+        " rejection_top.csv (0.8 V) hold four points a decade.",
         "",
         "## Summary",
         "",
-        "| Corner | DC, transistors (dB) | DC, model (dB) | 1 MHz, transistors (dB) | 1 MHz, model (dB) |"
+        "| Corner | thr (V) | DC, transistors (dB) | DC, model (dB) | 1 MHz, transistors (dB) | 1 MHz, model (dB) |"
         " Largest difference (dB) | at (Hz) |",
-        "|---|---|---|---|---|---|---|",
+        "|---|---|---|---|---|---|---|---|",
     ]
-    for name, (figures, frequency, transistors, modelled) in corners.items():
-        difference = modelled - transistors
-        k = int(np.argmax(np.abs(difference)))
-        at = int(np.argmin(np.abs(frequency - 1e6)))
-        lines.append(f"| {name} | {transistors[0]:.1f} | {modelled[0]:.1f} | {transistors[at]:.1f} |"
-                     f" {modelled[at]:.1f} | {difference[k]:+.1f} | {frequency[k]:.3g} |")
-    for name, (figures, frequency, transistors, modelled) in corners.items():
+    for name, (figures, sweeps) in corners.items():
+        for threshold, (frequency, transistors, modelled) in sweeps.items():
+            difference = modelled - transistors
+            k = int(np.argmax(np.abs(difference)))
+            at = int(np.argmin(np.abs(frequency - 1e6)))
+            lines.append(f"| {name} | {threshold:g} | {transistors[0]:.1f} | {modelled[0]:.1f} | {transistors[at]:.1f} |"
+                         f" {modelled[at]:.1f} | {difference[k]:+.1f} | {frequency[k]:.3g} |")
+    for name, (figures, sweeps) in corners.items():
+        frequency = sweeps[model.THRESHOLD][0]
         step = max(1, int(round(np.log(10) / np.log(frequency[1] / frequency[0]))) // per_decade)
-        lines += ["", f"## {name}", "", "| Frequency (Hz) | Transistors (dB) | Model (dB) |", "|---|---|---|"]
-        lines += [f"| {frequency[k]:.3g} | {transistors[k]:.1f} | {modelled[k]:.1f} |"
-                  for k in range(0, frequency.size, step)]
+        titles = [f"{side}, {threshold:g} V (dB)" for threshold in sweeps for side in ("Transistors", "Model")]
+        lines += ["", f"## {name}", "", "| Frequency (Hz) | " + " | ".join(titles) + " |",
+                  "|---|" + "---|" * len(titles)]
+        for k in range(0, frequency.size, step):
+            values = [f"{column[k]:.1f}" for _, transistors, modelled in sweeps.values()
+                      for column in (transistors, modelled)]
+            lines.append(f"| {frequency[k]:.3g} | " + " | ".join(values) + " |")
     lines += ["", "## Model parameters", "", *parameter_table({name: c[0] for name, c in corners.items()}), ""]
 
-    rows = ["corner,frequency_hz,transistors_db,model_db"]
-    for name, (figures, frequency, transistors, modelled) in corners.items():
-        step = max(1, int(round(np.log(10) / np.log(frequency[1] / frequency[0]))) // 4)
-        rows += [f"{name},{frequency[k]:.6g},{transistors[k]:.3f},{modelled[k]:.3f}"
-                 for k in range(0, frequency.size, step)]
     out.mkdir(parents=True, exist_ok=True)
-    (out / "rejection.csv").write_text("\n".join(rows) + "\n")
+    for threshold, file in ((model.THRESHOLD, "rejection.csv"), (model.TOP, "rejection_top.csv")):
+        rows = ["corner,frequency_hz,transistors_db,model_db"]
+        for name, (figures, sweeps) in corners.items():
+            frequency, transistors, modelled = sweeps[threshold]
+            step = max(1, int(round(np.log(10) / np.log(frequency[1] / frequency[0]))) // 4)
+            rows += [f"{name},{frequency[k]:.6g},{transistors[k]:.3f},{modelled[k]:.3f}"
+                     for k in range(0, frequency.size, step)]
+        (out / file).write_text("\n".join(rows) + "\n")
     (out / "rejection.md").write_text("\n".join(lines))
 
 

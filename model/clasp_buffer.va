@@ -1,37 +1,48 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module clasp_buffer(vdd, vss, ibias, thr, sense, line, trim, strobe, c5, c4, c3, c2, c1, c0, cmp);
-    inout vdd, vss, ibias, thr, sense, line, trim, strobe, c5, c4, c3, c2, c1, c0, cmp;
-    electrical vdd, vss, ibias, thr, sense, line, trim, strobe, c5, c4, c3, c2, c1, c0, cmp;
+module clasp_buffer(vdd, vss, ibias, thr, sense, line, trim, strobe, c5, c4, c3, c2, c1, c0, n5, n4, n3, n2, n1, n0, cmp);
+    inout vdd, vss, ibias, thr, sense, line, trim, strobe, c5, c4, c3, c2, c1, c0, n5, n4, n3, n2, n1, n0, cmp;
+    electrical vdd, vss, ibias, thr, sense, line, trim, strobe, c5, c4, c3, c2, c1, c0, n5, n4, n3, n2, n1, n0, cmp;
     electrical stage, pole, coupling, feed, feed_out, hold;
 
     // The defaults are the fit at tt of the model bench, which sets every one of them at each corner.
 
-    // loop gain, fitted to the series-injection loop run
-    parameter real a0 = 12254.4 from (1:inf);
-    parameter real fp1 = 2277.33 from (0:inf);
-    parameter real fp2 = 42.5404e6 from (0:inf);
+    // loop gain with the pmos pair alone, fitted to the series-injection loop run
+    parameter real a0 = 12253.0 from (1:inf);
+    parameter real fp1 = 2277.68 from (0:inf);
+    parameter real fp2 = 42.4869e6 from (0:inf);
 
-    // offset midway between codes -1 and 0, and the dac weights, from the static trim table
-    parameter real vos = -5.27554e-6;
-    parameter real trim_lsb = 0.484823e-3 from (0:inf);
-    parameter real trim_msb = 15.5052e-3 from (0:inf);
-    parameter real trim_half = 0.242411e-3 from [0:inf);
+    // offsets midway between codes -1 and 0, and the dac weights: the pmos pair's from the static trim
+    // table at 0.275 V, the nmos pair's from the hand-over sweep's table at 0.8 V
+    parameter real vos = -5.05732e-6;
+    parameter real trim_lsb = 0.486314e-3 from (0:inf);
+    parameter real trim_msb = 15.5515e-3 from (0:inf);
+    parameter real trim_half = 0.243157e-3 from [0:inf);
+    parameter real vos_n = -33.7911e-6;
+    parameter real trim_lsb_n = 0.480706e-3 from (0:inf);
+    parameter real trim_msb_n = 15.3729e-3 from (0:inf);
+    parameter real trim_half_n = 0.240353e-3 from [0:inf);
+
+    // pmos pair's share of gm against thr, and the gm of the nmos pair alone against the pmos pair's,
+    // from the hand-over sweep
+    parameter real handover_mid = 0.452525 from (0:inf);
+    parameter real handover_width = 36.2343e-3 from (0:inf);
+    parameter real gm_ratio = 1.02673 from (0:inf);
 
     // supply rejection, from the rejection sweep: input-referred coupling and a feed onto the output
-    parameter real psrr_dc_db = 89.1821 from (0:inf);
-    parameter real psrr_rise = 1070.72 from (0:inf);
-    parameter real psrr_level = 118.933e3 from (0:inf);
-    parameter real feed_gain = 0.342255 from [0:inf);
-    parameter real feed_peak = 8.3632e6 from (0:inf);
+    parameter real psrr_dc_db = 89.4167 from (0:inf);
+    parameter real psrr_rise = 1040.06 from (0:inf);
+    parameter real psrr_level = 120.642e3 from (0:inf);
+    parameter real feed_gain = 0.320565 from [0:inf);
+    parameter real feed_peak = 7.46836e6 from (0:inf);
     parameter real vdd_fit = 1.2 from (0:inf);
 
     // output levels in trim mode and current limits with the line forced
-    parameter real drop_high = 22.1112e-3 from [0:inf);
-    parameter real drop_low = 9.09098e-6 from [0:inf);
+    parameter real drop_high = 22.1201e-3 from [0:inf);
+    parameter real drop_low = 9.13532e-6 from [0:inf);
     parameter real isource = 2.39234e-3 from (0:inf);
-    parameter real isink = 0.123871e-3 from (0:inf);
+    parameter real isink = 0.12387e-3 from (0:inf);
 
     // fixed
     parameter real gout = 1.0 from (0:inf);
@@ -42,8 +53,8 @@ module clasp_buffer(vdd, vss, ibias, thr, sense, line, trim, strobe, c5, c4, c3,
     parameter real ttrack = 1.0e-9 from (0:inf);
     parameter real thold = 1.0 from (0:inf);
 
-    real supply, b5, b4, b3, b2, b1, b0, mode, clocked;
-    real correction, feedback, ripple, error;
+    real supply, b5, b4, b3, b2, b1, b0, bn5, bn4, bn3, bn2, bn1, bn0, mode, clocked;
+    real share, gain, offset, correction, correction_n, feedback, ripple, error;
     real top, bottom, excess, drive, current, decision;
 
     analog function real level;
@@ -76,12 +87,25 @@ module clasp_buffer(vdd, vss, ibias, thr, sense, line, trim, strobe, c5, c4, c3,
         b2 = level(V(c2, vss), supply / 2.0, vlogic);
         b1 = level(V(c1, vss), supply / 2.0, vlogic);
         b0 = level(V(c0, vss), supply / 2.0, vlogic);
+        bn5 = level(V(n5, vss), supply / 2.0, vlogic);
+        bn4 = level(V(n4, vss), supply / 2.0, vlogic);
+        bn3 = level(V(n3, vss), supply / 2.0, vlogic);
+        bn2 = level(V(n2, vss), supply / 2.0, vlogic);
+        bn1 = level(V(n1, vss), supply / 2.0, vlogic);
+        bn0 = level(V(n0, vss), supply / 2.0, vlogic);
         mode = level(V(trim, vss), supply / 2.0, vlogic);
         clocked = level(V(strobe, vss), supply / 2.0, vlogic);
 
-        // trim dac about code -1/2, with the trim-only half step
+        // both dacs about code -1/2, each with the trim-only half step
         correction = trim_lsb * (16.0 * b4 + 8.0 * b3 + 4.0 * b2 + 2.0 * b1 + b0 - 15.5)
                      - trim_msb * (b5 - 0.5) - mode * trim_half;
+        correction_n = trim_lsb_n * (16.0 * bn4 + 8.0 * bn3 + 4.0 * bn2 + 2.0 * bn1 + bn0 - 15.5)
+                       - trim_msb_n * (bn5 - 0.5) - mode * trim_half_n;
+
+        // each pair's offset and dac count by that pair's share of gm, and the loop gain follows the sum
+        share = 0.5 * (1.0 - tanh((V(thr, vss) - handover_mid) / (2.0 * handover_width)));
+        offset = share * (vos - correction) + (1.0 - share) * (vos_n - correction_n);
+        gain = a0 * (share + gm_ratio * (1.0 - share));
 
         // trim mode moves inn from sense to thr
         feedback = V(sense, vss) + mode * (V(thr, vss) - V(sense, vss));
@@ -90,7 +114,7 @@ module clasp_buffer(vdd, vss, ibias, thr, sense, line, trim, strobe, c5, c4, c3,
         ripple = supply - vdd_fit;
         I(coupling, vss) <+ 1.0e-6 * (V(coupling, vss) - ripple - ddt(ripple) / (`M_TWO_PI * psrr_rise));
         I(coupling, vss) <+ 1.0e-6 * ddt(V(coupling, vss)) / (`M_TWO_PI * psrr_level);
-        error = V(thr, vss) - feedback + vos - correction + V(coupling, vss) / pow(10.0, psrr_dc_db / 20.0);
+        error = V(thr, vss) - feedback + offset + V(coupling, vss) / pow(10.0, psrr_dc_db / 20.0);
 
         // band-pass feed from vdd onto the output, outside the loop's input
         I(feed, vss) <+ 1.0e-6 * (V(feed, vss) - ddt(ripple) / (`M_TWO_PI * feed_peak));
@@ -102,7 +126,7 @@ module clasp_buffer(vdd, vss, ibias, thr, sense, line, trim, strobe, c5, c4, c3,
         top = supply - drop_high;
         bottom = drop_low;
         excess = softplus(V(stage, vss) - top, vknee) - softplus(bottom - V(stage, vss), vknee);
-        I(stage, vss) <+ 1.0e-6 * (V(stage, vss) - a0 * error);
+        I(stage, vss) <+ 1.0e-6 * (V(stage, vss) - gain * error);
         I(stage, vss) <+ 1.0e-6 * ddt(V(stage, vss)) / (`M_TWO_PI * fp1);
         I(stage, vss) <+ 1.0 * excess;
 

@@ -2,9 +2,10 @@ import csv
 
 import pytest
 
-from clasp import records
+from clasp import fit, records
 from clasp.measure import MeasureError
 from clasp.record_trim import FIELDS, SEEDS, model_offset, offsets
+from synthetic import frequencies
 
 
 def write_run(folder, rows, seeds=None):
@@ -76,3 +77,65 @@ def test_model_offset_leaves_the_drawn_line_error():
     vos = model_offset(1.5e-3, a0)
     # closed loop at code -1/2: line - thr = (a0 vos - thr) / (1 + a0)
     assert (a0 * vos - 0.275) / (1 + a0) == pytest.approx(1.5e-3, abs=1e-12)
+
+
+def write_ac(folder, rejection_db):
+    """loop_gain.txt and rejection.txt as the model bench's ac deck writes them, with a flat rejection."""
+    folder.mkdir(parents=True)
+    frequency = frequencies(10, 1e9, 40)
+    loop = fit.two_pole(frequency, 12e3, 2.1e3, 48e6)
+    # v(line1) = -T and v(sense1) = 1 across the injection source
+    rows = ["frequency re_line im_line re_sense im_sense"]
+    rows += [f"{f:.9g} {-t.real:.9g} {-t.imag:.9g} 1 0" for f, t in zip(frequency, loop)]
+    (folder / "loop_gain.txt").write_text("\n".join(rows) + "\n")
+    frequency = frequencies(10, 100e6, 20)
+    level = 10 ** (-rejection_db / 20)
+    (folder / "rejection.txt").write_text("frequency re im\n" + "".join(f"{f:.9g} {level:.9g} 0\n" for f in frequency))
+
+
+def write_model_run(folder, corner, rejection_db):
+    place = folder / "spec" / "model" / corner
+    place.mkdir(parents=True)
+    (place / "header.spice").write_text("* header\n")
+    figures = {"ugb_error_pct": 0.7, **{name: 1.0 for name, *_ in records.PARAMETERS}}
+    (place / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+    for name, value in rejection_db.items():
+        write_ac(place / name, value)
+    return place
+
+
+REJECTION = {"transistors": 89.0, "model": 88.5, "transistors_top": 84.0, "model_top": 86.0}
+
+
+def test_the_rejection_record_holds_both_thresholds(tmp_path):
+    write_model_run(tmp_path / "tt", "tt", REJECTION)
+    write_model_run(tmp_path / "ss_cold", "ss_cold", REJECTION | {"model_top": 83.0})
+    records.rejection_record([tmp_path / "tt", tmp_path / "ss_cold"], tmp_path / "out", "make record-rejection")
+    text = (tmp_path / "out" / "rejection.md").read_text()
+    assert "| tt | 0.275 | 89.0 | 88.5 |" in text
+    assert "| tt | 0.8 | 84.0 | 86.0 |" in text
+    assert "| ss_cold | 0.8 | 84.0 | 83.0 |" in text
+    assert "| 10 | 89.0 | 88.5 | 84.0 | 86.0 |" in text
+    low = (tmp_path / "out" / "rejection.csv").read_text().splitlines()
+    top = (tmp_path / "out" / "rejection_top.csv").read_text().splitlines()
+    assert low[0] == top[0] == "corner,frequency_hz,transistors_db,model_db"
+    assert low[1] == "tt,10,89.000,88.500"
+    assert top[1] == "tt,10,84.000,86.000"
+    assert any(line.startswith("ss_cold,") and line.endswith(",84.000,83.000") for line in top)
+
+
+def test_a_rejection_run_without_its_top_threshold_fails(tmp_path):
+    place = write_model_run(tmp_path / "tt", "tt", REJECTION)
+    (place / "model_top" / "rejection.txt").unlink()
+    with pytest.raises(OSError):
+        records.rejection_record([tmp_path / "tt"], tmp_path / "out", "make record-rejection")
+    assert not (tmp_path / "out").exists()
+
+
+def test_a_rejection_run_with_other_frequencies_at_the_top_fails(tmp_path):
+    place = write_model_run(tmp_path / "tt", "tt", REJECTION)
+    rows = (place / "model_top" / "rejection.txt").read_text().splitlines()
+    rows[1:] = [f"{float(row.split()[0]) * 1.1:.9g} {' '.join(row.split()[1:])}" for row in rows[1:]]
+    (place / "model_top" / "rejection.txt").write_text("\n".join(rows) + "\n")
+    with pytest.raises(MeasureError):
+        records.rejection_record([tmp_path / "tt"], tmp_path / "out", "make record-rejection")
