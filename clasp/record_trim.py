@@ -47,9 +47,18 @@ def offsets(spreads, seeds):
     return draws
 
 
-def model_offset(untrimmed, a0, threshold):
-    """vos of the model (V) that leaves the untrimmed line error (V) at the threshold in closed loop."""
-    return (untrimmed * (1 + a0) + threshold) / a0
+def model_offsets(untrimmed, untrimmed_n, parameters):
+    """vos and vos_n of the model (V) that leave the untrimmed line errors (V) at 0.275 V and 0.8 V in closed loop.
+
+    Each threshold sees a blend of both offsets by the model's share, so the two are solved together.
+    """
+    rows, targets = [], []
+    for error, threshold in ((untrimmed, trim.TABLE_PMOS), (untrimmed_n, trim.TABLE_NMOS)):
+        share = 0.5 * (1 - np.tanh((threshold - parameters["handover_mid"]) / (2 * parameters["handover_width"])))
+        gain = parameters["a0"] * (share + parameters["gm_ratio"] * (1 - share))
+        rows.append([share, 1 - share])
+        targets.append((error * (1 + gain) + threshold) / gain)
+    return [float(value) for value in np.linalg.solve(np.array(rows), np.array(targets))]
 
 
 def search(folder, seed, offset_mv, offset_n_mv, parameters, vdd):
@@ -57,9 +66,8 @@ def search(folder, seed, offset_mv, offset_n_mv, parameters, vdd):
     place = folder / f"seed_{seed:03d}"
     place.mkdir(exist_ok=True)
     trim.link_logic(place)
-    buffer = model.buffer(parameters | {
-        "vos": model_offset(offset_mv * 1e-3, parameters["a0"], trim.TABLE_PMOS),
-        "vos_n": model_offset(offset_n_mv * 1e-3, parameters["a0"], trim.TABLE_NMOS)})
+    vos, vos_n = model_offsets(offset_mv * 1e-3, offset_n_mv * 1e-3, parameters)
+    buffer = model.buffer(parameters | {"vos": vos, "vos_n": vos_n})
 
     searched = simulate(place, "search", trim.search_deck(vdd, buffer))
     code, code_n = trim.found_codes(searched, vdd)

@@ -10,8 +10,8 @@ import numpy as np
 from clasp import model
 from clasp.measure import MeasureError
 from clasp.ngspice import ROOT
-from clasp.record_trim import FIELDS, LIMIT_MV, SEEDS
-from clasp.trim import THRESHOLDS
+from clasp.record_trim import FIELDS, LIMIT_MV, SEEDS, WORKERS
+from clasp.trim import RESIDUAL_THRESHOLDS
 from clasp.waves import WaveFileError, printed
 
 PARAMETERS = [
@@ -84,67 +84,80 @@ def trim_record(run, out, command):
         if next(reader) != FIELDS:
             raise MeasureError(f"{table} has other columns than {FIELDS}")
         rows = [[float(value) for value in row] for row in reader]
+    if any(len(row) != len(FIELDS) for row in rows):
+        raise MeasureError(f"{table} has a row without {len(FIELDS)} values")
     if len(rows) < SEEDS or len(rows) != figures.get("seeds"):
         raise MeasureError(f"{table} holds {len(rows)} seeds, the run printed {figures.get('seeds')}, {SEEDS} needed")
-    mean, sigma, source = (folder / "spread.txt").read_text().split(" ", 2)
+    words = (folder / "spread.txt").read_text().split(" ", 4)
+    if len(words) != 5:
+        raise MeasureError(f"{folder / 'spread.txt'} does not hold two means, two sigmas and a source")
+    mean, sigma, mean_n, sigma_n = (float(word) for word in words[:4])
+    source = words[4].strip()
 
     data = np.array(rows)
-    residual = data[:, 5:]
+    column = {name: index for index, name in enumerate(FIELDS)}
+    residual = data[:, column["residual_200_mv"]:]
     worst = np.max(np.abs(residual), axis=1)
-    codes = Counter(int(code) for code in data[:, 3])
-    marked = [row for row, bad in zip(rows, worst) if row[4] or bad > LIMIT_MV]
+    codes = Counter(int(code) for code in data[:, column["code"]])
+    codes_n = Counter(int(code) for code in data[:, column["code_n"]])
+    marked = [row for row, bad in zip(rows, worst) if row[column["rail"]] or bad > LIMIT_MV]
 
     lines = [
         "# Trim search on the model",
         "",
-        f"The production search ran on the Verilog-A model of clasp_buffer for {len(rows)} seeds of untrimmed"
-        f" offset, with its parameters fitted from block runs of the transistors at tt in the same run."
-        f" clasp_sar ran by d_cosim with the 100 kHz clock and the schedule of the trim bench, thr came"
-        f" through 1 kOhm and every logic pin through the kit's sg13g2_buf_1. After the search the code"
-        f" was held on the pins and the closed-loop residual (line - thr, normal mode) was taken at"
-        f" thr = 0.2, 0.275 and 0.35 V. The untrimmed offsets were drawn from a normal distribution of"
-        f" mean {float(mean):.3g} mV and sigma {float(sigma):.3g} mV ({source.strip()}), one draw from a"
-        f" generator seeded with each seed number 1 to {len(rows)}. Every figure here comes from the model.",
+        f"Both production searches ran on the Verilog-A model of clasp_buffer for {len(rows)} seeds of"
+        f" untrimmed offsets, with its parameters fitted from block runs of the transistors at tt in the same"
+        f" run. clasp_sar ran by d_cosim with the 100 kHz clock and the schedule of the trim bench: the"
+        f" PMOS pair's code at thr = 0.2 V, then the NMOS pair's code at thr = 0.8 V with the PMOS code"
+        f" applied. thr came through 1 kOhm and every logic pin through the kit's sg13g2_buf_1. After the"
+        f" searches both codes were held on the pins and the closed-loop residual (line - thr, normal mode)"
+        f" was taken from 0.2 to 0.8 V in 50 mV steps and at 0.275 V. The untrimmed offsets of the PMOS"
+        f" pair (at 0.275 V) and of the NMOS pair (at 0.8 V) were drawn from normal distributions of"
+        f" mean {mean:.3g} mV and sigma {sigma:.3g} mV, and of mean {mean_n:.3g} mV and sigma"
+        f" {sigma_n:.3g} mV ({source}), from a generator seeded with each seed number 1 to {len(rows)}."
+        " Every figure here comes from the model.",
         "",
         f"Made by `{command}`, which runs `signoff sim design/records.toml model_trim --corner tt -j 1`"
         f" and then `python3 -m clasp.records trim`, on the tree of commit {revision()}. The run took"
-        f" {wall_minutes(folder, table):.0f} min with two ngspice runs side by side. The model's"
+        f" {wall_minutes(folder, table):.0f} min with {WORKERS} ngspice runs side by side. The model's"
         f" unity-gain frequency was {figures['ugb_error_pct']:.2f} % from the transistors' in that run."
         " The table of every seed is trim.csv.",
         "",
-        "## Residual after trim",
+        "## Residual after both trims",
         "",
         "| thr (V) | Mean (mV) | Sigma (mV) | Worst (mV) |",
         "|---|---|---|---|",
     ]
-    for k, threshold in enumerate(THRESHOLDS):
-        column = residual[:, k]
-        lines.append(f"| {threshold:g} | {column.mean():+.3f} | {column.std(ddof=1):.3f} |"
-                     f" {column[np.argmax(np.abs(column))]:+.3f} |")
+    for k, threshold in enumerate(RESIDUAL_THRESHOLDS):
+        values = residual[:, k]
+        lines.append(f"| {threshold:g} | {values.mean():+.3f} | {values.std(ddof=1):.3f} |"
+                     f" {values[np.argmax(np.abs(values))]:+.3f} |")
     lines += [
         "",
-        f"The worst residual over the three thresholds is {worst.max():.3f} mV against the specification's"
-        f" {LIMIT_MV} mV. {int(np.count_nonzero(worst > LIMIT_MV))} of {len(rows)} searches miss it, and"
-        f" {int(data[:, 4].sum())} end at a rail (code -32 or +31).",
+        f"The worst residual from 0.2 to 0.8 V is {worst.max():.3f} mV against the specification's"
+        f" {LIMIT_MV} mV. {int(np.count_nonzero(worst > LIMIT_MV))} of {len(rows)} seeds miss it, and"
+        f" {int(data[:, column['rail']].sum())} end a search at a rail (code -32 or +31).",
         "",
         "## Codes found",
         "",
-        "| Code | Seeds |",
-        "|---|---|",
-        *(f"| {code:+d} | {codes[code]} |" if code else f"| 0 | {codes[code]} |" for code in sorted(codes)),
+        "| Code | PMOS pair, seeds | NMOS pair, seeds |",
+        "|---|---|---|",
+        *(f"| {code:+d} | {codes[code]} | {codes_n[code]} |" if code else f"| 0 | {codes[code]} | {codes_n[code]} |"
+          for code in sorted(set(codes) | set(codes_n))),
         "",
-        "## Searches at a rail or above the limit",
+        "## Seeds at a rail or above the limit",
         "",
     ]
     if marked:
-        lines += ["| Seed | Offset (mV) | Code | Worst residual (mV) |", "|---|---|---|---|"]
-        lines += [f"| {int(row[0])} | {row[1]:+.3f} | {int(row[3]):+d} | {max(abs(v) for v in row[5:]):.3f} |"
+        lines += ["| Seed | Offsets (mV) | Codes | Worst residual (mV) |", "|---|---|---|---|"]
+        lines += [f"| {int(row[0])} | {row[1]:+.3f}, {row[2]:+.3f} | {int(row[column['code']]):+d},"
+                  f" {int(row[column['code_n']]):+d} | {max(abs(v) for v in row[column['residual_200_mv']:]):.3f} |"
                   for row in marked]
     else:
         lines.append("None.")
     lines += ["", "## Model parameters", "",
-              "The vos below is the fit at tt without mismatch. Each seed replaces it with its own draw.", "",
-              *parameter_table({"tt": figures}), ""]
+              "vos and vos_n below are the fit at tt without mismatch. Each seed replaces them with its own draws.",
+              "", *parameter_table({"tt": figures}), ""]
 
     out.mkdir(parents=True, exist_ok=True)
     (out / "trim.csv").write_text(table.read_text())

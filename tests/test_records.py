@@ -1,10 +1,11 @@
+import math
 import csv
 
 import pytest
 
 from clasp import fit, records
 from clasp.measure import MeasureError
-from clasp.record_trim import FIELDS, SEEDS, model_offset, offsets
+from clasp.record_trim import FIELDS, SEEDS, model_offsets, offsets
 from synthetic import frequencies
 
 
@@ -15,7 +16,7 @@ def write_run(folder, rows, seeds=None):
     parameters = {name: 1.0 for name, *_ in records.PARAMETERS}
     printed = {"seeds": len(rows) if seeds is None else seeds, "ugb_error_pct": 0.3, **parameters}
     (place / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in printed.items()))
-    (place / "spread.txt").write_text("-0.29 2.01 typed in\n")
+    (place / "spread.txt").write_text("-0.29 2.01 0.1 1.9 typed in\n")
     with open(place / "trim_record.csv", "w", newline="") as out:
         writer = csv.writer(out)
         writer.writerow(FIELDS)
@@ -23,26 +24,46 @@ def write_run(folder, rows, seeds=None):
     return place
 
 
+RESIDUALS = len(FIELDS) - FIELDS.index("residual_200_mv")
+
+
+def seed_row(seed, offset, offset_n, code, code_n, residual):
+    rail = int(code in (-32, 31) or code_n in (-32, 31))
+    return [seed, offset, offset_n, offset, offset_n, code, code_n, rail, *residual]
+
+
 def seed_rows(count):
-    return [[seed, 0.1, 0.1, 0, 0, -0.15, -0.16, -0.17] for seed in range(1, count + 1)]
+    return [seed_row(seed, 0.1, -0.2, 0, -1, [-0.15] * RESIDUALS) for seed in range(1, count + 1)]
 
 
 def test_a_complete_run_gives_its_worst_and_its_misses(tmp_path):
     rows = seed_rows(SEEDS)
-    rows[17] = [18, 17.2, 17.2, 31, 1, 1.45, 1.44, 1.43]
-    rows[40] = [41, -0.6, -0.6, -1, 0, 0.2, -0.35, -1.6]
+    # seed 18 ends the pmos search at a rail, seed 41 misses at the top of the range only
+    rows[17] = seed_row(18, 17.2, 0.3, 31, 0, [1.45] + [0.2] * (RESIDUALS - 1))
+    rows[40] = seed_row(41, -0.6, 3.1, -1, 6, [0.2] * (RESIDUALS - 1) + [-1.6])
     write_run(tmp_path / "run", rows)
     records.trim_record(tmp_path / "run", tmp_path / "out", "make record-trim")
     text = (tmp_path / "out" / "trim.md").read_text()
-    assert "The worst residual over the three thresholds is 1.600 mV" in text
-    assert "2 of 200 searches miss it, and 1 end at a rail" in text
-    assert "| 18 | +17.200 | +31 | 1.450 |" in text
-    assert "| 41 | -0.600 | -1 | 1.600 |" in text
+    assert "The worst residual from 0.2 to 0.8 V is 1.600 mV" in text
+    assert "2 of 200 seeds miss it, and 1 end a search at a rail" in text
+    assert "| 18 | +17.200, +0.300 | +31, +0 | 1.450 |" in text
+    assert "| 41 | -0.600, +3.100 | -1, +6 | 1.600 |" in text
+    assert "| +6 | 0 | 1 |" in text
 
     # the worst of each threshold keeps its sign, whichever sign is larger
     worst = {line.split(" | ")[0]: line.split(" | ")[3] for line in text.splitlines() if line.startswith("| 0.")}
-    assert worst == {"| 0.2": "+1.450 |", "| 0.275": "+1.440 |", "| 0.35": "-1.600 |"}
+    assert worst["| 0.2"] == "+1.450 |"
+    assert worst["| 0.8"] == "-1.600 |"
+    assert worst["| 0.5"] == "+0.200 |"
     assert (tmp_path / "out" / "trim.csv").read_text().startswith(",".join(FIELDS))
+
+
+def test_a_row_with_the_old_columns_fails(tmp_path):
+    rows = seed_rows(SEEDS)
+    rows[3] = [4, 0.1, 0.1, 0, 0, -0.15, -0.16, -0.17]
+    write_run(tmp_path / "run", rows)
+    with pytest.raises(MeasureError):
+        records.trim_record(tmp_path / "run", tmp_path / "out", "make record-trim")
 
 
 def test_a_short_run_writes_no_record(tmp_path):
@@ -66,17 +87,25 @@ def test_a_run_without_its_table_fails(tmp_path):
 
 
 def test_offsets_are_fixed_by_their_seeds():
-    first = offsets(-0.29, 2.01, 200)
-    assert first == offsets(-0.29, 2.01, 200)
+    spreads = {"offset_untrimmed_mv": (-0.29, 2.01), "untrimmed_800_mv": (0.5, 1.0)}
+    first = offsets(spreads, 200)
+    assert first == offsets(spreads, 200)
     assert len(set(first)) == 200
-    assert sum(first) / 200 == pytest.approx(-0.29, abs=3 * 2.01 / 200**0.5)
+    assert sum(draw[0] for draw in first) / 200 == pytest.approx(-0.29, abs=3 * 2.01 / 200**0.5)
+    assert sum(draw[1] for draw in first) / 200 == pytest.approx(0.5, abs=3 * 1.0 / 200**0.5)
 
 
-def test_model_offset_leaves_the_drawn_line_error():
-    a0 = 12e3
-    vos = model_offset(1.5e-3, a0)
-    # closed loop at code -1/2: line - thr = (a0 vos - thr) / (1 + a0)
-    assert (a0 * vos - 0.275) / (1 + a0) == pytest.approx(1.5e-3, abs=1e-12)
+def test_model_offsets_leave_the_drawn_line_errors_at_both_thresholds():
+    parameters = {"a0": 12e3, "handover_mid": 0.45, "handover_width": 0.036, "gm_ratio": 1.05}
+    vos, vos_n = model_offsets(1.5e-3, -2.0e-3, parameters)
+    for threshold, drawn in ((0.275, 1.5e-3), (0.8, -2.0e-3)):
+        share = 0.5 * (1 - math.tanh((threshold - 0.45) / 0.072))
+        gain = 12e3 * (share + 1.05 * (1 - share))
+        # closed loop at code -1/2: line - thr = (gain (blended vos) - thr) / (1 + gain)
+        blended = share * vos + (1 - share) * vos_n
+        assert (gain * blended - threshold) / (1 + gain) == pytest.approx(drawn, abs=1e-12)
+    # the nmos pair's share at 0.275 V is small, so vos stays near the plain answer
+    assert vos == pytest.approx((1.5e-3 * (1 + 12e3) + 0.275) / 12e3, rel=0.02)
 
 
 def write_ac(folder, rejection_db):
