@@ -59,7 +59,9 @@ abridge_out [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_n5 d_n4 d_n3 d_n2 d_n1 d_n0 d_trim 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 289u
+* the step is bounded at 100 ns; every source and logic edge is a breakpoint, and the error
+* control sets the step between them (the bench-time document)
+tran 10n 289u 0 100n
 meas tran done_pmos find v(done) at=136u
 meas tran line_top avg v(line) from=266u to=268u
 meas tran thr_top avg v(thr) from=266u to=268u

@@ -98,9 +98,8 @@ def search_deck(vdd, model=None):
         ".control",
         *preload(model),
         "save v(line) v(thr) i(vsupply) v(done) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(n5) v(n4) v(n3) v(n2) v(n1) v(n0)",
-        # The step is bounded at 100 ns, not 10 ns: each edge of the clock, the logic and the pwl sources
-        # is a breakpoint, and between them the error control sets the step. Codes and fused-code
-        # errors came out the same at both bounds, in 42 % of the time.
+        # the step is bounded at 100 ns; every source and logic edge is a breakpoint, and the error
+        # control sets the step between them (the bench-time document)
         f"tran 10n {SEARCH_END * period:.9g} 0 100n",
         f"meas tran line_low avg v(line) from={(FUSE_LOW_END - 0.5) * period:.9g} to={FUSE_LOW_END * period:.9g}",
         f"meas tran thr_low avg v(thr) from={(FUSE_LOW_END - 0.5) * period:.9g} to={FUSE_LOW_END * period:.9g}",
