@@ -1,0 +1,17 @@
+NMOS pair's search at a rail at ss_cold
+=======================================
+
+In the macro run at ss_cold both samples ended the NMOS pair's search at code -32 and left the
+line 11.2 to 13.7 mV above thr = 0.8 V, while tt, ss_hot and ff_hot found codes of -6 to 0 and
+left -0.20 to +0.33 mV (``signoff sim signoff/clasp.toml macro``, tree of commit b764a76).
+
+Cause
+  The decision latch of clasp_mode has a PMOS-input preamplifier. At 1.08 V and -20 C its tail
+  has no room with its inputs at 0.8 V, so its decisions there do not follow the sign of the
+  line error and the search walks to a rail. At tt the same latch still decides, and the trim
+  bench's searches at 0.8 V found codes of -13 to +16 over its 30 samples.
+
+Fix
+  Not made. A latch that compares ``line`` with ``thr`` over 0.2 to 0.8 V at every corner
+  (a complementary preamplifier) stands in signoff/pending as latch_wide_range, with the macro
+  row at 0.8 V at ss_cold.
