@@ -4,7 +4,7 @@ Design review
 The plan was broken by concrete cases before any circuit was designed, and again by a second
 reading of the plan and the specification. The table keeps each case that held, its severity, the
 fix, and the run or row that now covers it. Status is that of ``make check`` in .ci/run on a fresh
-clone at commit 680f36d, which runs ``signoff run`` on signoff/clasp_core.toml and
+clone at commit 680f36d (commit 6ef667e for W2), which runs ``signoff run`` on signoff/clasp_core.toml and
 signoff/clasp.toml. There every row
 simulates clasp_core as its extracted layout (capacitance only) and clasp_bias, clasp_trim and
 clasp_mode as schematics, at the four corners. Rows that name another run take their status from
@@ -222,8 +222,12 @@ it.
      - high
      - Constant DAC references and steering pairs at each DAC's output, with a second DAC for the
        NMOS pair.
-     - Not built yet: the second trim is the next part of the second revision, listed in
-       signoff/pending. This revision keeps one DAC and one code found at 0.275 V.
+     - Rows settle_wide_trimmed_rise and settle_wide_trimmed_fall (the trim bench's step from 0.2
+       to 0.8 V and back with each sample's found codes, 30 samples at tt): at most 82.8 ns
+       rising and 100.9 ns falling against 200 ns. Row dac_share (each DAC's passed share within
+       3 % of its pair's share of the tail, every corner): at most 1.9 % at ss_cold. Row
+       trim_residual_wide (after both trims, 0.2 to 0.8 V): at most 0.44 mV. All met in .ci/run
+       at commit 6ef667e.
    * - W3
      - The first revision's pair at gm/ID 17 to 19 is in moderate inversion, so gm bulges 16 to
        18 % through the hand-over.

@@ -178,8 +178,10 @@ command that made each:
 ## Trim logic
 
 clasp_sar has a self-checking Icarus bench (benches/logic/sar_bench.sv) around a behavioural model
-of the buffer and its latch that decides at random within 0.1 mV of a decision level, and a reset
-test (benches/logic/sar_reset.sv) that counts unknown or floating outputs; `make logic` runs both.
+of the buffer and its latch that decides at random within 0.1 mV of a decision level. It runs 4000
+searches as 2000 pairs, the PMOS pair's code and then the NMOS pair's with the first applied, and
+checks both fused paths and that the register not searched stays on its pins. A reset test
+(benches/logic/sar_reset.sv) counts unknown or floating outputs; `make logic` runs both.
 `make flow` takes it through the stock OpenROAD flow for ihp-sg13g2 at $FLOW_HOME with the 100 kHz
 clock and times the routed design at the slow and fast corners with a 5 % derate (doc/sar_flow.rst).
 
