@@ -133,14 +133,29 @@ extracted core inside the whole buffer, 17.9 MHz worst (ss_hot, 0.2 V). The core
 11016 um2. The project's own measurement of the kit rules LU.b and the wide-metal spacing (`make
 kit-rules`) finds no violation on the core's GDS.
 
-Before trim the offset is +0.10 mV mean and 2.28 mV sigma (-4.46 to +4.41 mV) over the 30 samples
-of the trim bench at tt, and the search finds codes from -10 to +9. One code, found at 0.275 V,
-serves both input pairs in this revision; the second trim, which gives the NMOS pair its own code,
-is not built (signoff/pending). The residual offsets above are taken after trim, with the code
-that the search found on the transistors. The latch offset of clasp_mode alone is 0.02 mV mean and
-3.28 mV sigma (-5.3 to +7.1 mV) over 20 samples on the schematic (`signoff sim signoff/clasp.toml
-mode --corner tt --samples 20` at commit 8a10ae0, first revision), 9.8 mV at 3 sigma, and the gain
-of the compare phase divides it.
+Both trims were added after that run. Their figures come from .ci/run on a fresh clone at commit
+6ef667e (`make macro`, then `make check`, same netlists), whose trim samples are the same to the
+printed digit as those of `signoff sim signoff/clasp.toml trim --corner tt` at commit 46a9247:
+
+| Row | Limit | Worst | Where | Bench |
+|---|---|---|---|---|
+| residual offset after both trims at 27 C, across 0.2 to 0.35 V | at most 0.8 mV | 0.258 mV | tt sample 22 | trim |
+| residual offset after both trims at 27 C, across 0.2 to 0.8 V in 0.05 V steps | at most 0.8 mV | 0.436 mV | tt sample 16 | trim |
+| residual after a 27 C trim, at -20 C and 105 C (stretch) | at most 1.5 mV | 1.595 mV (missed) | tt sample 21 | trim |
+| settling of the 0.2 to 0.8 V step with the sample's found codes, rising | at most 200 ns | 82.8 ns | tt sample 14 | trim |
+| the same, falling | at most 200 ns | 100.9 ns | tt sample 22 | trim |
+| mean step of the NMOS pair's DAC at thr = 0.8 V | 0.45 to 0.55 mV | 0.469 to 0.494 mV | tt, every sample | trim |
+| NMOS pair's DAC at code -32 and +31 | 10 % of +-15.75 mV | -15.51 to -14.80, +14.76 to +15.61 mV | tt, every sample | trim |
+| a DAC's passed share against its pair's share of the tail | at most 3 % | 1.9 % (schematic) | ss_cold | handover |
+| line error at 0.8 V after both searches in the macro run | -0.8 to 0.8 mV | -0.20 to +0.33 mV; 11.2 to 13.7 mV at ss_cold (pending) | every corner | macro |
+| line error at 0.275 V after both searches, and the hold error | 0.8 mV, 3 mV | -0.09 to +0.36 mV, 0.44 mV | every corner | macro |
+
+Before trim the PMOS pair's offset at 0.275 V spans -5.35 to +5.64 mV (2.48 mV sigma) over the 30
+samples and the searches find codes of -12 to +11 (PMOS) and -13 to +16 (NMOS). The residual
+offsets are taken after both trims, with the codes that the searches found on the transistors. At
+ss_cold the NMOS pair's search at 0.8 V ends at code -32, because the latch's PMOS preamplifier has
+no room there (the latch-room failure note); a latch for the whole range is pending. The datasheet
+was not generated again from this run.
 
 The DC supply rejection, a stretch row that gates nothing, falls to 49.9 dB at ss_cold and 0.35 V
 over the ten mismatch samples. There the hand-over has begun, and because `vsw` follows the supply,
@@ -170,7 +185,7 @@ command that made each:
 
 | Record | Target | Result |
 |---|---|---|
-| production search with clasp_sar over 200 seeded offsets, tt | `make record-trim` | worst residual 0.254 mV after trim, none above 0.8 mV, none at a rail (model fitted on the first revision, commit 2833250) |
+| both production searches with clasp_sar over 200 seeded pairs of offsets, tt | `make record-trim` | worst residual 0.251 mV after both trims from 0.2 to 0.8 V, none above 0.8 mV, none at a rail (tree of commit 06bc74c) |
 | supply rejection from 10 Hz to 100 MHz at each corner, beside the transistors | `make record-rejection` | model within 0.1 dB at DC and 1.7 dB at 1 MHz of the transistors, 4.9 dB at most (ss_cold, 1.3 MHz) |
 | output noise at each corner, an estimate from `.noise` | `make record-noise` | 299 to 424 uV rms from 10 Hz to 100 MHz at thr = 0.275 V (transistors, extracted core, tree of commit 0aad3a5) |
 | pair currents, summed input gm, unity-gain frequency and phase margin against `thr` from 0.2 to 0.8 V, each corner | `make record-handover` | midpoint 0.411 to 0.496 V, gm within -8.3 and +8.4 % of its value at 0.275 V, lowest unity-gain frequency 17.6 MHz and phase margin 55.7 deg (transistors, extracted core) |
