@@ -179,8 +179,10 @@ The Verilog-A model (model/clasp_buffer.va, described in doc/model.rst) carries 
 loop gain with its two poles, the supply rejection at DC and its rise, the trim DAC with trim mode,
 clipping at the rails, the class-AB current limits and the decision latch. The model bench fits it
 at every corner from block runs of the transistors and runs the same loop deck on it. Its
-unity-gain frequency is within 0.67 % of the transistors' at every corner, and within 5.2 % of
-theirs at thr = 0.8 V, where the NMOS pair carries the tail (same run). The records too long for CI run on the model and are committed in doc/records with the
+unity-gain frequency is within 0.68 % of the transistors' at every corner, and within 2.6 % of
+theirs at thr = 0.8 V, where the NMOS pair carries the tail (`signoff sim signoff/clasp.toml model
+--corner tt,ss_cold,ss_hot,ff_hot` on the tree of the two trims). It carries both pairs' offsets
+and both DACs, each weighted by its pair's share of gm against `thr`. The records too long for CI run on the model and are committed in doc/records with the
 command that made each:
 
 | Record | Target | Result |
