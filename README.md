@@ -155,7 +155,10 @@ samples and the searches find codes of -12 to +11 (PMOS) and -13 to +16 (NMOS). 
 offsets are taken after both trims, with the codes that the searches found on the transistors. At
 ss_cold the NMOS pair's search at 0.8 V ends at code -32, because the latch's PMOS preamplifier has
 no room there (the latch-room failure note); a latch for the whole range is pending. The datasheet
-was not generated again from this run.
+was not generated again from this run. That run ended in SIGNOFF PASS for clasp_core and SIGNOFF
+OPEN for clasp, whose only open row is the macro's line error at 0.8 V at ss_cold (signoff/pending);
+all five planted faults of clasp, the NMOS DAC's swapped steering among them, were caught. It took
+108 min 54 s on 8 cores (532 CPU-minutes) with other simulations running beside it.
 
 The DC supply rejection, a stretch row that gates nothing, falls to 49.9 dB at ss_cold and 0.35 V
 over the ten mismatch samples. There the hand-over has begun, and because `vsw` follows the supply,
