@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from clasp import measure, model, trim
+from clasp import fit, measure, model, trim
 from clasp.measure import MeasureError
 from clasp.ngspice import ROOT, command, need, simulate
 
@@ -16,9 +16,9 @@ LIMIT_MV = 0.8
 WORKERS = 4
 SIGNOFF_TRIM = ROOT / "build" / "signoff" / "clasp" / "spec" / "trim"
 
-# untrimmed offsets over the 30 samples of the sign-off trim run at tt, mV: the pmos pair's at
-# 0.275 V and the nmos pair's at 0.8 V, each as mean and sigma
-SPREAD_MV = {"offset_untrimmed_mv": (-0.29, 2.01), "untrimmed_800_mv": (-0.29, 2.01)}
+# untrimmed offsets over the 30 samples of the sign-off trim run at tt (commit 6ef667e), mV: the
+# pmos pair's at 0.275 V and the nmos pair's at 0.8 V, each as mean and sigma
+SPREAD_MV = {"offset_untrimmed_mv": (-0.248, 2.48), "untrimmed_800_mv": (-0.079, 2.98)}
 FIELDS = ["seed", "offset_mv", "offset_n_mv", "untrimmed_mv", "untrimmed_n_mv", "code", "code_n", "rail",
           *(f"residual_{trim.millivolts(t)}_mv" for t in trim.RESIDUAL_THRESHOLDS)]
 
@@ -54,7 +54,7 @@ def model_offsets(untrimmed, untrimmed_n, parameters):
     """
     rows, targets = [], []
     for error, threshold in ((untrimmed, trim.TABLE_PMOS), (untrimmed_n, trim.TABLE_NMOS)):
-        share = 0.5 * (1 - np.tanh((threshold - parameters["handover_mid"]) / (2 * parameters["handover_width"])))
+        share = float(fit.pmos_share(threshold, parameters["handover_mid"], parameters["handover_width"]))
         gain = parameters["a0"] * (share + parameters["gm_ratio"] * (1 - share))
         rows.append([share, 1 - share])
         targets.append((error * (1 + gain) + threshold) / gain)
