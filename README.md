@@ -147,14 +147,16 @@ printed digit as those of `signoff sim signoff/clasp.toml trim --corner tt` at c
 | mean step of the NMOS pair's DAC at thr = 0.8 V | 0.45 to 0.55 mV | 0.469 to 0.494 mV | tt, every sample | trim |
 | NMOS pair's DAC at code -32 and +31 | 10 % of +-15.75 mV | -15.51 to -14.80, +14.76 to +15.61 mV | tt, every sample | trim |
 | a DAC's passed share against its pair's share of the tail | at most 3 % | 1.9 % (schematic) | ss_cold | handover |
-| line error at 0.8 V after both searches in the macro run | -0.8 to 0.8 mV | -0.20 to +0.33 mV; 11.2 to 13.7 mV at ss_cold (pending) | every corner | macro |
+| line error at 0.8 V after both searches in the macro run | -0.8 to 0.8 mV | -0.20 to +0.33 mV; 11.2 to 13.7 mV at ss_cold (pending), where the miss also reaches the top of 0.2 to 0.35 V | every corner | macro |
 | line error at 0.275 V after both searches, and the hold error | 0.8 mV, 3 mV | -0.09 to +0.36 mV, 0.44 mV | every corner | macro |
 
 Before trim the PMOS pair's offset at 0.275 V spans -5.35 to +5.64 mV (2.48 mV sigma) over the 30
 samples and the searches find codes of -12 to +11 (PMOS) and -13 to +16 (NMOS). The residual
 offsets are taken after both trims, with the codes that the searches found on the transistors. At
 ss_cold the NMOS pair's search at 0.8 V ends at code -32, because the latch's PMOS preamplifier has
-no room there (the latch-room failure note); a latch for the whole range is pending. The datasheet
+no room there (the latch-room failure note); a latch for the whole range is pending. That code
+also moves the line at the top of 0.2 to 0.35 V, where at 1.08 V the NMOS pair already carries part
+of the tail. After a trim at ss_cold the line error there fails 0.8 mV. The datasheet
 was not generated again from this run. That run ended in SIGNOFF PASS for clasp_core and SIGNOFF
 OPEN for clasp, whose only open row is the macro's line error at 0.8 V at ss_cold (signoff/pending);
 all five planted faults of clasp, the NMOS DAC's swapped steering among them, were caught. It took
