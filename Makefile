@@ -63,9 +63,9 @@ oplist: layout
 OPLIST_THRESHOLDS := 0.2,0.35,0.4,0.45,0.5,0.6,0.7,0.8
 
 # crossings of the supply, temperature and passive ranges beyond the macro's four corners
-CROSSING_CORNERS := ss_cold_high ff_hot_low ff_cold_high ss_hot_bcs ff_hot_wcs
+CROSSING_CORNERS := ss_cold_high ff_hot_low ff_cold_high ff_cold_low ss_hot_bcs ff_hot_wcs
 CROSSING_BENCHES := loop quiescent oplist dac mode handover
-CROSSING_THRESHOLDS := 0.2,0.5,0.8
+CROSSING_THRESHOLDS := 0.2,0.35,0.5,0.8
 AT_loop := --at vthr=$(CROSSING_THRESHOLDS)
 AT_quiescent := --at vthr=$(CROSSING_THRESHOLDS)
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),crossing-$(bench)-$(corner)))

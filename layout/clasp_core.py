@@ -186,9 +186,9 @@ class Group:
         return (x, level, "m1")
 
 
-def capacitor(x, y, size):
+def capacitor(x, y, size, width=None):
     """cap_cmim with its MIM corner at (x, y); the Metal5 bottom plate reaches 0.6 um beyond."""
-    pcell("cmim", x, y, w=size, l=size)
+    pcell("cmim", x, y, w=width or size, l=size)
 
 
 def top_plate(x, y, size, to_x, to_y):
@@ -306,14 +306,16 @@ rect("nwell", pmos_right, 33.3, boost_load.x1 + 0.6, 40.6)
 
 # capacitors
 
+# Cc is wider than Cq, to the right, at the height of the column
 CAP = 25.8
+CC_WIDTH = 28.4
 cap_x = max(nmos_right, boost_cap_b.x1, boost_load.x1 + 0.6) + 2.6
-capacitor(cap_x, 0.6, CAP)
+capacitor(cap_x, 0.6, CAP, CC_WIDTH)
 capacitor(cap_x, 28.4, CAP)
 
 # output stage and replica, right
 
-right = cap_x + CAP + 1.5
+right = cap_x + CC_WIDTH + 1.5
 output_n = Group("nmos", right, 2.5, 0.2, 3.0, "dORd", OUTPUT_N, ["vss", "line", "rep_drain"])
 hold_load = Group("nmos", right, 7.5, 2.0, 1.0, "DL", HOLD_LOAD, ["vss", "hold_mirror", "rep_gate"])
 right_rail = tap("ptap1", right, 16.5, 16.5)
@@ -423,7 +425,7 @@ gn_y = 35.0
 join("m3", [output_n.at("gn", gn_x), (gn_x, gn_y, "m5")])
 join("m3", [landed(*rq_gn, "m1", "m3"), (gn_x, rq_gn[1], "m3")])
 top_plate(cap_x, 28.4, CAP, gn_x, gn_y)
-join("m5", [(cap_x + CAP, output_n.track["line"], "m5"), (line_x, output_n.track["line"], "m3")])
+join("m5", [(cap_x + CC_WIDTH, output_n.track["line"], "m5"), (line_x, output_n.track["line"], "m3")])
 join("m3", [output_n.at("line", line_x), (line_x, hold_pair.bus["line"][0], "m4"), output_p.at("line", line_x)])
 join("m4", [(line_x, hold_pair.bus["line"][0], "m3"), hold_pair.at("line", right + 12.5)])
 join("m5", [(cap_x + CAP, output_p.bus["gp"][0], "m5"), output_p.at("gp", gn_x + 0.5)])
