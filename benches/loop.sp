@@ -39,7 +39,8 @@ rload2 line2 0 10k
 .control
 set wr_singlescale
 set wr_vecnames
-op
+* no separate op: ac finds its own operating point, and a second search from the first one's
+* solution can fail where a search from zero succeeds
 ac dec 40 10 1g
 wrdata loop_gain.txt v(line1) v(sense1)
 wrdata loop_pole.txt v(fold_a2) v(line2)

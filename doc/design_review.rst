@@ -252,3 +252,8 @@ it.
      - 0.50 mA budgeted.
      - Row supply_current_wide (at most 0.7 mA at tt and 0.8 V): 0.508 mA in .ci/run at commit
        680f36d.
+   * - W6
+     - At ff, 1.08 V and -20 C the margin is 53.4 deg at 0.35 V.
+     - medium
+     - Cc 1.10 times larger (fast-cold-margin failure note).
+     - Row phase_margin_fast_cold_low: 56.39 deg, met.

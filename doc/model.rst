@@ -135,8 +135,8 @@ share of the other pair is at most 5 % at 0.275 V (ss_hot) and 0.15 % at 0.8 V (
 trim-only half step is taken as half of its DAC's fitted step, since it is one DAC unit against the two
 of a code step, and is not measured.
 
-The values at tt below are from ``signoff sim signoff/clasp.toml model --corner
-tt,ss_cold,ss_hot,ff_hot -j 1``, and they are the defaults of the Verilog-A parameters. The
+The values at tt below are from the model bench in .ci/run on a fresh clone at commit b4f46c5, and
+they are the defaults of the Verilog-A parameters. The
 rejection record (doc/records/rejection.md) lists every parameter at the four corners of its own
 run.
 
@@ -150,7 +150,7 @@ run.
    * - a0, fp1, fp2
      - DC gain with the PMOS pair alone, dominant and non-dominant pole
      - ac deck at 0.275 V, series injection; hand-over deck
-     - 12253, 2.278 kHz, 42.49 MHz
+     - 12253, 2.057 kHz, 44.12 MHz
    * - vos, vos_n
      - offset of the PMOS and of the NMOS pair, midway between codes -1 and 0
      - static deck, codes -1 and 0; hand-over deck, NMOS codes -1 and 0
@@ -178,11 +178,11 @@ run.
    * - psrr_dc_db, psrr_rise, psrr_level
      - DC rejection, and the frequencies where the input-referred coupling rises and levels off
      - ac deck at 0.275 V, supply
-     - 89.4 dB, 1.04 kHz, 121 kHz
+     - 89.4 dB, 1.04 kHz, 126 kHz
    * - feed_gain, feed_peak
      - band-pass feed from the supply onto the output
      - ac deck at 0.275 V, supply
-     - 0.321, 7.47 MHz
+     - 0.319, 7.58 MHz
    * - vdd_fit
      - supply of the corner
      - corner
@@ -262,8 +262,8 @@ relative difference of the model's unity-gain frequency from the transistors' at
 beside both unity-gain frequencies at each, both phase margins at 0.275 V, share_error_pct and every
 fitted parameter. It fails on any failed simulation or fit. The specification's row model_ugb holds
 ugb_error_pct to 10 % at every corner, and the project's row model_ugb_top holds ugb_top_error_pct
-to 10 % at every corner. The figures below are from ``signoff sim signoff/clasp.toml model --corner
-tt,ss_cold,ss_hot,ff_hot -j 1``, on the schematic blocks with the extracted core.
+to 10 % at every corner. The figures below are from the model bench in .ci/run on a fresh clone
+at commit b4f46c5, on the schematic blocks with the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -277,41 +277,41 @@ tt,ss_cold,ss_hot,ff_hot -j 1``, on the schematic blocks with the extracted core
      - Model at 0.8 V (MHz)
      - ugb_top_error_pct
    * - tt
-     - 24.08
-     - 24.24
-     - 0.68
-     - 60.48, 60.21
-     - 24.49
-     - 24.75
-     - 1.09
+     - 22.32
+     - 22.46
+     - 0.67
+     - 63.12, 62.94
+     - 22.60
+     - 22.95
+     - 1.55
    * - ss_cold
-     - 25.63
-     - 25.80
-     - 0.66
-     - 61.67, 61.42
-     - 24.88
-     - 25.45
-     - 2.30
+     - 23.71
+     - 23.86
+     - 0.65
+     - 64.26, 64.09
+     - 22.92
+     - 23.53
+     - 2.69
    * - ss_hot
-     - 18.14
-     - 18.25
-     - 0.60
-     - 63.80, 63.57
-     - 17.94
-     - 18.39
-     - 2.53
+     - 16.75
+     - 16.85
+     - 0.59
+     - 66.25, 66.11
+     - 16.51
+     - 16.99
+     - 2.89
    * - ff_hot
-     - 21.50
-     - 21.63
-     - 0.61
-     - 59.27, 58.97
-     - 22.82
-     - 22.79
-     - 0.12
+     - 19.97
+     - 20.09
+     - 0.59
+     - 62.00, 61.78
+     - 21.12
+     - 21.21
+     - 0.40
 
 At 0.8 V the model's loop gain follows the summed gm through gm_ratio, which takes most of the
 difference at ff_hot, where the NMOS pair gives 7 % more gm than the PMOS pair. At ss_cold and
-ss_hot the transistors' unity-gain frequency falls by 1 to 3 % from 0.275 to 0.8 V while the
+ss_hot the transistors' unity-gain frequency falls by 1.5 to 3.3 % from 0.275 to 0.8 V while the
 summed gm changes by -1.6 and +1.0 %.
 
 A run takes 3.0 (ff_hot) to 6.6 (ss_cold) CPU-minutes, about 4.5 on average, and 2 to 4 minutes

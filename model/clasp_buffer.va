@@ -10,8 +10,8 @@ module clasp_buffer(vdd, vss, ibias, thr, sense, line, trim, strobe, c5, c4, c3,
 
     // loop gain with the pmos pair alone, fitted to the series-injection loop run
     parameter real a0 = 12253.0 from (1:inf);
-    parameter real fp1 = 2277.68 from (0:inf);
-    parameter real fp2 = 42.4869e6 from (0:inf);
+    parameter real fp1 = 2057.07 from (0:inf);
+    parameter real fp2 = 44.1232e6 from (0:inf);
 
     // offsets midway between codes -1 and 0, and the dac weights: the pmos pair's from the static trim
     // table at 0.275 V, the nmos pair's from the hand-over sweep's table at 0.8 V
@@ -31,11 +31,11 @@ module clasp_buffer(vdd, vss, ibias, thr, sense, line, trim, strobe, c5, c4, c3,
     parameter real gm_ratio = 1.02673 from (0:inf);
 
     // supply rejection, from the rejection sweep: input-referred coupling and a feed onto the output
-    parameter real psrr_dc_db = 89.4167 from (0:inf);
-    parameter real psrr_rise = 1040.06 from (0:inf);
-    parameter real psrr_level = 120.642e3 from (0:inf);
-    parameter real feed_gain = 0.320565 from [0:inf);
-    parameter real feed_peak = 7.46836e6 from (0:inf);
+    parameter real psrr_dc_db = 89.4142 from (0:inf);
+    parameter real psrr_rise = 1040.22 from (0:inf);
+    parameter real psrr_level = 126.378e3 from (0:inf);
+    parameter real feed_gain = 0.319382 from [0:inf);
+    parameter real feed_peak = 7.58136e6 from (0:inf);
     parameter real vdd_fit = 1.2 from (0:inf);
 
     // output levels in trim mode and current limits with the line forced

@@ -23,8 +23,15 @@ Attempts
   1. Smaller mirror units, 1 um by 3 um against 2 um by 2 um, which raise the switch-node pole:
      52.0 against 51.6 deg. The gm budget of the hand-over (the NMOS tail note) sets a floor on
      their length.
+  2. Cc at 1.10 times its area, which lowers the unity-gain frequency at every corner (the
+     fast-cold-margin note): 55.03 deg on the schematic (``make -k -j3 crossings``, tree of
+     commit b4f46c5) and 54.69 deg with the extracted core (``signoff sim design/crossings.toml
+     loop --corner ff_cold_high --at vthr=0.45,0.5``, same tree), 56.04 deg at 0.45 V. A larger
+     Cc takes the unity-gain frequency at ss_hot under 15 MHz (14.92 MHz at 0.5 V with 1.21 times
+     the area).
 
 Status
-  Open. The capacitor that mends the margin slows the switch node, which the step rows need fast
-  (the switch-node note), so it is not built. Listed in signoff/pending as crossing_wide, with
-  the other misses of the crossing record; every row holds at the macro's four corners.
+  Open, 0.3 deg short with the extracted core. The capacitor that mends the margin slows the
+  switch node, which the step rows need fast (the switch-node note), so it is not built. Listed in
+  signoff/pending as crossing_wide, with the other misses of the crossing record; every row holds
+  at the macro's four corners.
