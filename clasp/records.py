@@ -51,8 +51,9 @@ def only(paths, what):
 
 def revision():
     described = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    # the records themselves do not count as changes to the tree that made them
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc/records"],
+    # the records and their plots do not count as changes to the tree that made them
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc/records",
+                              ":!doc/plots"],
                              cwd=ROOT, capture_output=True, text=True)
     if described.returncode != 0:
         raise MeasureError("git gives no commit")
