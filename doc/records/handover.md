@@ -2,14 +2,14 @@
 
 The pmos pair carries the tail current at low thresholds and the current switch hands it to the nmos pair as `thr` rises past `vsw`. The table gives, at each corner of the macro, the threshold at which the switch carries half of the tail, the spread of the input transconductance (the mean gm of a device of each pair, summed) from 0.2 to 0.8 V against its value at 0.275 V, the other pair's share of the current at the ends of the range, and the lowest unity-gain frequency and phase margin of the loop bench from 0.2 to 0.8 V in steps of 0.05 V. Every figure is from transistors, with the extracted core and the schematic bias, trim and mode blocks.
 
-Made by `make record-handover`, which runs `signoff sim signoff/clasp.toml handover` and `signoff sim signoff/clasp.toml loop` with `--at vthr=0.2,...,0.8` at tt, ss_cold, ss_hot and ff_hot and then `python3 -m clasp.handover_record`, on the tree of commit 5cecee1.
+Made by `make record-handover`, which runs `signoff sim signoff/clasp.toml handover` and `signoff sim signoff/clasp.toml loop` with `--at vthr=0.2,...,0.8` at tt, ss_cold, ss_hot and ff_hot and then `python3 -m clasp.handover_record`, on the tree of commit 0512382.
 
 | Corner | Midpoint (V) | gm, lowest (%) | gm, highest (%) | nmos share at 0.2 V (%) | pmos share at 0.8 V (%) | Unity-gain, lowest (MHz) | Phase margin, lowest (deg) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.455 | -1.4 | +4.2 | 0.06 | 0.003 | 23.6 | 57.1 |
-| ss_cold | 0.412 | -8.3 | +0.8 | 0.05 | 0.000 | 23.6 | 58.6 |
-| ss_hot | 0.411 | -2.7 | +2.8 | 0.79 | 0.009 | 17.6 | 61.8 |
-| ff_hot | 0.496 | -1.1 | +8.4 | 0.69 | 0.079 | 21.1 | 55.7 |
+| tt | 0.455 | -1.4 | +4.2 | 0.06 | 0.003 | 21.9 | 59.9 |
+| ss_cold | 0.412 | -8.3 | +0.8 | 0.05 | 0.000 | 21.7 | 61.3 |
+| ss_hot | 0.411 | -2.7 | +2.8 | 0.79 | 0.009 | 16.2 | 64.4 |
+| ff_hot | 0.496 | -1.1 | +8.4 | 0.69 | 0.079 | 19.6 | 58.6 |
 
 ![hand-over](../plots/handover.png)
 
@@ -33,19 +33,19 @@ Made by `make record-handover`, which runs `signoff sim signoff/clasp.toml hando
 
 | thr (V) | unity-gain (MHz) | phase margin (deg) |
 |---|---|---|
-| 0.20 | 23.9 | 60.8 |
-| 0.25 | 24.0 | 60.6 |
-| 0.30 | 24.1 | 60.4 |
-| 0.35 | 24.3 | 59.6 |
-| 0.40 | 24.5 | 58.0 |
-| 0.45 | 24.7 | 57.1 |
-| 0.50 | 24.1 | 61.2 |
-| 0.55 | 23.6 | 65.4 |
-| 0.60 | 23.7 | 66.8 |
-| 0.65 | 23.9 | 67.0 |
-| 0.70 | 24.1 | 67.0 |
-| 0.75 | 24.3 | 66.9 |
-| 0.80 | 24.5 | 66.9 |
+| 0.20 | 22.2 | 63.4 |
+| 0.25 | 22.3 | 63.2 |
+| 0.30 | 22.4 | 63.0 |
+| 0.35 | 22.5 | 62.3 |
+| 0.40 | 22.7 | 60.7 |
+| 0.45 | 23.0 | 59.9 |
+| 0.50 | 22.4 | 64.1 |
+| 0.55 | 21.9 | 68.2 |
+| 0.60 | 21.9 | 69.5 |
+| 0.65 | 22.1 | 69.7 |
+| 0.70 | 22.3 | 69.8 |
+| 0.75 | 22.5 | 69.7 |
+| 0.80 | 22.6 | 69.7 |
 
 ## ss_cold
 
@@ -67,19 +67,19 @@ Made by `make record-handover`, which runs `signoff sim signoff/clasp.toml hando
 
 | thr (V) | unity-gain (MHz) | phase margin (deg) |
 |---|---|---|
-| 0.20 | 25.6 | 62.0 |
-| 0.25 | 25.6 | 61.9 |
-| 0.30 | 25.6 | 61.4 |
-| 0.35 | 25.6 | 60.0 |
-| 0.40 | 25.5 | 58.6 |
-| 0.45 | 24.3 | 63.5 |
-| 0.50 | 23.6 | 67.5 |
-| 0.55 | 23.7 | 66.7 |
-| 0.60 | 23.9 | 67.4 |
-| 0.65 | 24.2 | 68.4 |
-| 0.70 | 24.5 | 68.7 |
-| 0.75 | 24.7 | 68.7 |
-| 0.80 | 24.9 | 68.6 |
+| 0.20 | 23.6 | 64.5 |
+| 0.25 | 23.7 | 64.4 |
+| 0.30 | 23.7 | 64.0 |
+| 0.35 | 23.7 | 62.6 |
+| 0.40 | 23.7 | 61.3 |
+| 0.45 | 22.5 | 66.3 |
+| 0.50 | 21.7 | 70.2 |
+| 0.55 | 21.8 | 69.4 |
+| 0.60 | 22.0 | 70.1 |
+| 0.65 | 22.3 | 71.0 |
+| 0.70 | 22.5 | 71.2 |
+| 0.75 | 22.7 | 71.3 |
+| 0.80 | 22.9 | 71.2 |
 
 ## ss_hot
 
@@ -101,19 +101,19 @@ Made by `make record-handover`, which runs `signoff sim signoff/clasp.toml hando
 
 | thr (V) | unity-gain (MHz) | phase margin (deg) |
 |---|---|---|
-| 0.20 | 17.9 | 64.6 |
-| 0.25 | 18.1 | 64.2 |
-| 0.30 | 18.2 | 63.5 |
-| 0.35 | 18.4 | 62.2 |
-| 0.40 | 18.5 | 61.8 |
-| 0.45 | 18.2 | 64.3 |
-| 0.50 | 17.7 | 67.7 |
-| 0.55 | 17.6 | 69.4 |
-| 0.60 | 17.6 | 70.0 |
-| 0.65 | 17.7 | 70.3 |
-| 0.70 | 17.8 | 70.3 |
-| 0.75 | 17.9 | 70.3 |
-| 0.80 | 17.9 | 70.2 |
+| 0.20 | 16.6 | 66.9 |
+| 0.25 | 16.7 | 66.5 |
+| 0.30 | 16.8 | 65.9 |
+| 0.35 | 17.0 | 64.7 |
+| 0.40 | 17.1 | 64.4 |
+| 0.45 | 16.8 | 67.0 |
+| 0.50 | 16.3 | 70.2 |
+| 0.55 | 16.2 | 71.9 |
+| 0.60 | 16.2 | 72.5 |
+| 0.65 | 16.3 | 72.7 |
+| 0.70 | 16.4 | 72.7 |
+| 0.75 | 16.5 | 72.7 |
+| 0.80 | 16.5 | 72.6 |
 
 ## ff_hot
 
@@ -135,16 +135,16 @@ Made by `make record-handover`, which runs `signoff sim signoff/clasp.toml hando
 
 | thr (V) | unity-gain (MHz) | phase margin (deg) |
 |---|---|---|
-| 0.20 | 21.1 | 59.6 |
-| 0.25 | 21.4 | 59.4 |
-| 0.30 | 21.6 | 59.2 |
-| 0.35 | 21.8 | 58.7 |
-| 0.40 | 22.1 | 57.8 |
-| 0.45 | 22.4 | 56.1 |
-| 0.50 | 22.7 | 55.7 |
-| 0.55 | 22.6 | 58.7 |
-| 0.60 | 22.4 | 62.3 |
-| 0.65 | 22.4 | 64.1 |
-| 0.70 | 22.5 | 64.7 |
-| 0.75 | 22.7 | 64.8 |
-| 0.80 | 22.8 | 64.8 |
+| 0.20 | 19.6 | 62.2 |
+| 0.25 | 19.9 | 62.1 |
+| 0.30 | 20.0 | 61.9 |
+| 0.35 | 20.2 | 61.5 |
+| 0.40 | 20.5 | 60.6 |
+| 0.45 | 20.9 | 58.9 |
+| 0.50 | 21.2 | 58.6 |
+| 0.55 | 21.1 | 61.7 |
+| 0.60 | 20.8 | 65.2 |
+| 0.65 | 20.8 | 67.0 |
+| 0.70 | 20.9 | 67.6 |
+| 0.75 | 21.0 | 67.8 |
+| 0.80 | 21.1 | 67.8 |
