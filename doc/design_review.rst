@@ -4,7 +4,7 @@ Design review
 The plan was broken by concrete cases before any circuit was designed, and again by a second
 reading of the plan and the specification. The table keeps each case that held, its severity, the
 fix, and the run or row that now covers it. Status is that of ``make check`` in .ci/run on a fresh
-clone at commit 680f36d (commit 6ef667e for W2), which runs ``signoff run`` on signoff/clasp_core.toml and
+clone at commit 680f36d (commit 6ef667e for W2, 974c5ac for W6), which runs ``signoff run`` on signoff/clasp_core.toml and
 signoff/clasp.toml. There every row
 simulates clasp_core as its extracted layout (capacitance only) and clasp_bias, clasp_trim and
 clasp_mode as schematics, at the four corners. Rows that name another run take their status from

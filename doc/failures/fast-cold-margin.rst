@@ -40,7 +40,9 @@ Fix
   signoff/clasp.toml loop --corner tt,ss_cold,ss_hot,ff_hot``, tree of commit 3391fc1) the new
   row phase_margin_fast_cold_low gives 56.39 deg at 0.35 V and 58.72 deg at 0.2 V, while the
   unity-gain frequency keeps 16.55 MHz at ss_hot and 0.2 V and 16.31 MHz at 0.65 V, and the
-  buffer-node pole 6.63 times the unity-gain frequency at ss_cold.
+  buffer-node pole 6.63 times the unity-gain frequency at ss_cold. .ci/run on a fresh clone at
+  commit 974c5ac gives the same figures, with the rising step at 144.5 ns (ss_cold) and the step
+  from 0.2 to 0.8 V at 117.8 ns (ss_hot) against 200 ns.
 
 Status
   Met. The row phase_margin_fast_cold_low runs at ff_hot's transistors and passives with the

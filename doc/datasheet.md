@@ -336,10 +336,10 @@ Every item below stands in signoff/pending and is printed by CI.
 | crossing_headroom | at ff and 105 C (ff_hot, ff_hot_wcs, ff_hot_low) the fold mirror and its cascodes have 0.448 V of room against the 0.470 V they need with two 50 mV margins, so the mirror cascodes keep 26 to 44 mV and the booster inputs 19 to 35 mV, and with thr = 0.2 V the pmos input pair keeps -7 mV at ff_hot and ff_hot_wcs (131 mV across it against a 138 mV Vdsat) and 10 mV at ff_hot_low, and the pmos pair's dac steering devices 17 to 18 mV at ff_hot and ff_hot_wcs and 33 to 35 mV at ff_hot_low, because the folding-node window has no width there; the output nmos and its replica keep 34 to 43 mV at 105 C with the line at 0.2 V; against the 50 mV of the architecture's Headroom section; with the folding and mirror levels following the transistors, every device of the fold stage, the bias and the trim DACs keeps 50 mV at tt, ss_cold, ss_cold_high, ff_cold_high and ff_cold_low, and the fold mirror 48 mV at ss_hot and ss_hot_bcs; every row holds at the four corners (operating-point listing, corner-crossing record) |
 | handover_headroom | inside 0.4 to 0.8 V the nmos tail at ss_cold from 0.4 to 0.5 V and at ss_hot from 0.4 to 0.45 V (-9 to 48 mV), the gp-side folded cascode at ss_hot from 0.6 to 0.8 V (47 to 29 mV) and the output pmos at ss_hot and 0.8 V (37 mV) keep less than the 50 mV of the architecture's Headroom section (operating-point listing); every row holds there |
 | crossing_wide | the corner-crossing record at thr = 0.2, 0.35, 0.5 and 0.8 V misses four figures beyond the four corners: phase_margin at ff_cold_high and 0.5 V, 54.69 deg with the extracted core and 55.03 deg on the schematic (the switch-node pole carries the input common mode near the unity-gain frequency; hand-over phase failure note), dc_gain 69.0 dB at ff_hot_low and 0.8 V (output pmos with 0.28 V across it), handover_midpoint 0.5006 V at ss_cold_high and handover_ends 1.39 % at ff_hot_low (vsw at three eighths of the supply puts the midpoint at 0.408 to 0.501 V over the supply range) |
-| psrr_dc_stretch | DC supply rejection over ten mismatch samples falls to 48.5 dB at ss_cold and thr = 0.35 V (.ci/run at commit 6ef667e; 49.9 dB before the second trim) against 70 dB: vsw follows the supply, so where the hand-over has begun the blend of the two pairs' offsets and the mismatch of the switch-current copies move with the supply (psrr-mismatch failure note); the larger booster devices and longer tail that reach 75 dB on the first revision's schematic are not drawn |
-| offset_trimmed_ends_stretch | residual after a 27 C trim at -20 and 105 C over the 30 samples reaches 1.595 mV at 105 C against 1.5 mV (sample 21, untrimmed -5.35 mV, codes -12 and -13), while the other 29 samples keep 1.18 mV or less: the constant itrim lets the step grow with temperature while gm1 falls (design review R8), and the sample set of the two trims draws a larger offset than the first revision's, whose largest was 4.46 mV (trim bench at tt, tree of commit 46a9247); a tracking itrim is not built |
+| psrr_dc_stretch | DC supply rejection over ten mismatch samples falls to 47.97 dB at ss_cold and thr = 0.35 V (sample 4, .ci/run at commit 974c5ac) against 70 dB: vsw follows the supply, so where the hand-over has begun the blend of the two pairs' offsets and the mismatch of the switch-current copies move with the supply (psrr-mismatch failure note); the larger booster devices and longer tail that reach 75 dB on the first revision's schematic are not drawn |
+| offset_trimmed_ends_stretch | residual after a 27 C trim at -20 and 105 C over the 30 samples reaches 1.518 mV against 1.5 mV (sample 23, untrimmed 4.99 mV, codes +10 and +10), while the other 29 samples keep 1.11 mV or less (.ci/run at commit 974c5ac): the constant itrim lets the step grow with temperature while gm1 falls (design review R8); a tracking itrim is not built |
 | latch_wide_range | the trim latch in clasp_mode has a pmos preamplifier, which compares line with thr at 0.8 V at tt but has no room there at ss_cold (1.08 V); a latch for 0.2 to 0.8 V with under 15 mV at 3 sigma is not built |
-| clasp:spec:macro_trimmed_offset_top | at ss_cold the nmos pair's search at 0.8 V ends at code -32 and leaves 11.2 to 13.7 mV at 0.8 V (both samples), because the latch has no room there (latch_wide_range); tt, ss_hot and ff_hot keep -0.20 to +0.33 mV, and the line error at 0.275 V and the hold rows are met at every corner, but after the search at ss_cold the line error at the top of 0.2 to 0.35 V fails 0.8 mV too (signoff sim signoff/clasp.toml macro, tree of commit b764a76) |
+| clasp:spec:macro_trimmed_offset_top | at ss_cold the nmos pair's search at 0.8 V ends at code -32 and leaves 11.73 and 13.91 mV at 0.8 V (both samples), because the latch has no room there (latch_wide_range); tt, ss_hot and ff_hot keep -0.17 to +0.15 mV, and the line error at 0.275 V and the hold rows are met at every corner, but after the search at ss_cold the line error at the top of 0.2 to 0.35 V fails 0.8 mV too (.ci/run at commit 974c5ac) |
 | record_rejection_top | make record-rejection records thr = 0.8 V beside 0.275 V (clasp/records.py), but doc/records/rejection.md was not made again with it; it still holds the sweeps at 0.275 V of the model before the second trim |
 
 Not run at all: parasitic resistance of the core (the extraction is capacitance only), layouts of
