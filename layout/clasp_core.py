@@ -306,7 +306,7 @@ rect("nwell", pmos_right, 33.3, boost_load.x1 + 0.6, 40.6)
 
 # capacitors
 
-# Cc is wider than Cq, to the right, at the height of the column
+# Cc has 1.10 times Cq's area, grown to the right so that the column keeps its height
 CAP = 25.8
 CC_WIDTH = 28.4
 cap_x = max(nmos_right, boost_cap_b.x1, boost_load.x1 + 0.6) + 2.6

@@ -45,6 +45,7 @@ Fix
   from 0.2 to 0.8 V at 117.8 ns (ss_hot) against 200 ns.
 
 Status
-  Met. The row phase_margin_fast_cold_low runs at ff_hot's transistors and passives with the
-  supply at 1.08 V and -20 C, thr = 0.2 and 0.35 V, on the extracted core in every ``make
-  check``; the corner ff_cold_low and thr = 0.35 V are in the corner-crossing record.
+  Met. The row phase_margin_fast_cold_low (bench loop_fast_cold, the loop deck under a name of its
+  own) runs at ff_hot's transistors and passives with the supply at 1.08 V and -20 C, thr = 0.2
+  and 0.35 V, on the extracted core in every ``make check``; the corner ff_cold_low and thr =
+  0.35 V are in the corner-crossing record.

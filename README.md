@@ -62,7 +62,7 @@ is drawn. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives
 105 C, wcs) and ff_hot (1.32 V, 105 C, bcs). The specification's rows run at thr = 0.2 and 0.35 V
 where the row says so; the project's rows named "thresholds across the hand-over" repeat them at
 0.5, 0.65 and 0.8 V, with the step from 0.2 to 0.8 V and back and the supply current at 0.8 V. The
-project's row phase_margin_fast_cold_low runs the loop at ff_hot's transistors and passives with the
+project's row phase_margin_fast_cold_low runs the loop deck at ff_hot's transistors and passives with the
 supply at 1.08 V and -20 C, a crossing of the supply and temperature ends that the four corners do
 not pair, where the unity-gain frequency is highest. The worst value over the corners is given, or
 the range where the row has two limits. The netlist is that transistor netlist for every row but
@@ -126,7 +126,7 @@ The project's own rows, from the same run:
 | settling of a 0.8 to 0.2 V step to 0.1%, falling through the hand-over | at most 200 ns | 97.67 ns | ss_hot | step_wide |
 | supply current at the top of the threshold range, where the load draws the most | at most 0.7 mA | 0.5132 mA | tt thr = 0.8 | supply |
 | output nmos current at rest, from a transient, thresholds across the hand-over | at least 120, at most 180 uA | 139.9 to 158.1 uA | every corner and threshold | quiescent |
-| phase margin, 10 pF parallel with 10 kOhm, ff transistors and bcs passives at 1.08 V and -20 C | at least 55 deg | 56.39 deg | ff_hot's transistors and passives, 1.08 V, -20 C, thr = 0.35 | loop |
+| phase margin, 10 pF parallel with 10 kOhm, ff transistors and bcs passives at 1.08 V and -20 C | at least 55 deg | 56.39 deg | ff_hot's transistors and passives, 1.08 V, -20 C, thr = 0.35 | loop_fast_cold |
 | largest gap from 0.2 to 0.8 V between a dac's passed share and its own input pair's share of the tail | at most 3 % | 1.943 % | ss_cold | handover |
 | residual offset after both trims at 27 C, across 0.2 to 0.8 V in 0.05 V steps | at most 0.8 mV | 0.4492 mV | tt sample 12 | trim |
 | settling of a 0.2 to 0.8 V step to 0.1%, rising, with the sample's found codes applied | at most 200 ns | 95.89 ns | tt sample 12 | trim |

@@ -34,9 +34,10 @@ into its own folder build/crossings/BENCH-CORNER:
 Every figure below is from one run of `make -k -j3 crossings` on the tree of commit b4f46c5, on
 the schematic netlists (no extracted layout), with Cc at 28.4 um by 25.8 um. All 36 runs finished
 without a simulation error in 10 min 57 s, with a run of .ci/run beside them; make stops with an
-error because three of them miss a row, as listed below. The loop runs also print the row
-phase_margin_fast_cold_low, which sets its own supply and temperature (1.08 V, -20 C) over each
-corner's transistors and passives; those figures are not crossings and are left out here.
+error because three of them miss a row, as listed below. In this run the loop bench also carried
+the row phase_margin_fast_cold_low, which sets its own supply and temperature (1.08 V, -20 C) over
+each corner's transistors and passives; those figures are not crossings and are left out here. That
+row now has its own bench, loop_fast_cold, so the crossings' loop runs no longer print it.
 
 ## Rows
 
